@@ -1,0 +1,38 @@
+PYTHON ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
+CONFIG := signoff/vi_converter.toml
+BUILD := build
+
+.PHONY: all build netlists benches layouts signoff unit test pending views clean
+
+all: build signoff
+
+build: netlists benches layouts
+
+netlists:
+	$(PYTHON) -m blocks.vi_converter.build netlists --out $(BUILD)
+
+benches:
+	$(PYTHON) -m blocks.vi_converter.build benches --out $(BUILD)
+
+layouts:
+	$(PYTHON) -m blocks.vi_converter.build layouts --out $(BUILD)
+
+signoff:
+	signoff run $(CONFIG)
+
+unit:
+	$(PYTHON) -m pytest -q
+
+pending:
+	@echo "open items (signoff/pending):"
+	@cat signoff/pending
+
+test: unit build signoff pending
+
+# refresh the committed copies of generated views after a change to a record
+views: netlists benches
+	cp $(BUILD)/views/*.spice views/
+	cp $(BUILD)/benches/*.sp benches/
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,72 @@
+from dataclasses import dataclass
+
+from bayline import spice
+
+KIT = "sky130"
+
+# legal finger sizes in um, from the bins of the kit's phv and nhv models
+MODELS = {
+    "pfet_g5v0d10v5": {"polarity": "p", "w": (0.42, 100.0), "l": (0.5, 20.2)},
+    "nfet_g5v0d10v5": {"polarity": "n", "w": (0.42, 100.0), "l": (0.5, 20.2)},
+}
+
+GRID = 0.005
+
+
+class RecordError(ValueError):
+    pass
+
+
+def on_grid(value):
+    return abs(value / GRID - round(value / GRID)) < 1e-6
+
+
+@dataclass(frozen=True)
+class Device:
+    model: str
+    w: float
+    l: float
+    kit: str = KIT
+
+    def __post_init__(self):
+        if self.kit != KIT:
+            raise RecordError(f"unknown kit {self.kit!r}: only {KIT} is supported")
+        if self.model not in MODELS:
+            raise RecordError(f"unknown device model {self.model!r}: expected one of "
+                              + ", ".join(sorted(MODELS)))
+        for name in ("w", "l"):
+            value = getattr(self, name)
+            low, high = MODELS[self.model][name]
+            if not isinstance(value, (int, float)) or not low <= value <= high:
+                raise RecordError(f"{self.model} {name} = {value} um is outside {low} to {high} um")
+            if not on_grid(value):
+                raise RecordError(f"{self.model} {name} = {value} um is off the {GRID} um grid")
+
+    @property
+    def polarity(self):
+        return MODELS[self.model]["polarity"]
+
+    @property
+    def kind(self):
+        return "pfet" if self.polarity == "p" else "nfet"
+
+    @property
+    def subcircuit(self):
+        return f"sky130_fd_pr__{self.model}"
+
+    @property
+    def rail(self):
+        return "VDD" if self.polarity == "p" else "VSS"
+
+    @property
+    def area_um2(self):
+        return self.w * self.l
+
+    def spice(self, name="unit"):
+        return spice.render("device.sp", name=name, device=self)
+
+    def characterise(self, run_dir, corner="tt", temp=27, vgs=2.0, vds=1.5, seed=1):
+        deck = spice.render("device_bench.sp", device=self, cell=self.spice(),
+                            library=spice.model_library(), corner=corner, temp=temp,
+                            vgs=vgs, vds=vds)
+        return spice.run(deck, run_dir, ["id", "gm", "gds", "vth", "vdsat", "gm_id"], seed=seed)

@@ -1,0 +1,120 @@
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import jinja2
+
+TEMPLATES = Path(__file__).parent / "templates"
+
+MODEL_LIBRARY = "sky130A/libs.tech/combined/sky130.lib.spice"
+
+SPICEINIT = """set ngbehavior=hsa
+set ng_nomodcheck
+set num_threads=1
+"""
+
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
+ERROR_LINE = re.compile(r"(^\s*error\b|\berror:|\bfatal\b|\bmeas\b.*\bfailed|not available|no such vector"
+                        r"|simulation interrupted|timestep too small|singular matrix)", re.IGNORECASE)
+NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+def number(value):
+    return f"{value:.6g}"
+
+
+def environment():
+    env = jinja2.Environment(loader=jinja2.FileSystemLoader(str(TEMPLATES)),
+                             undefined=jinja2.StrictUndefined,
+                             trim_blocks=True, lstrip_blocks=True,
+                             keep_trailing_newline=True)
+    env.filters["number"] = number
+    return env
+
+
+def render(template, **values):
+    return environment().get_template(template).render(**values)
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SpiceError("PDK_ROOT is not set")
+    library = Path(root) / MODEL_LIBRARY
+    if not library.is_file():
+        raise SpiceError(f"model library not found: {library}")
+    return Path(root)
+
+
+def model_library():
+    return str(pdk_root() / MODEL_LIBRARY)
+
+
+def parse_figures(text, names):
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE_LINE.match(line)
+        if not match or match.group(1) not in names:
+            continue
+        name, value = match.groups()
+        if not NUMBER.match(value):
+            raise SpiceError(f"figure {name} has an unparsed value: {value!r}")
+        if name in found:
+            raise SpiceError(f"figure {name} printed twice")
+        found[name] = float(value)
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise SpiceError("figures missing from the ngspice output: " + ", ".join(missing))
+    return found
+
+
+def check_log(text):
+    for line in text.splitlines():
+        if ERROR_LINE.search(line):
+            raise SpiceError(f"ngspice reported: {line.strip()}")
+
+
+def seeded(deck, seed):
+    title, _, rest = deck.partition("\n")
+    return f"{title}\n.option seed={int(seed)}\n{rest}"
+
+
+def run(deck, run_dir, figures, seed=1):
+    ngspice = shutil.which("ngspice")
+    if ngspice is None:
+        raise SpiceError("ngspice is not on PATH")
+
+    run_dir = Path(run_dir)
+    if run_dir.exists():
+        shutil.rmtree(run_dir)
+    run_dir.mkdir(parents=True)
+    (run_dir / ".spiceinit").write_text(SPICEINIT)
+    (run_dir / "deck.sp").write_text(seeded(deck, seed))
+
+    # ngspice reads .spiceinit from the working folder and from HOME, so
+    # HOME points at the run folder to keep a user's own file out
+    env = dict(os.environ, HOME=str(run_dir), OMP_NUM_THREADS="1")
+    result = subprocess.run([ngspice, "-b", "deck.sp"], cwd=run_dir, env=env,
+                            stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    (run_dir / "run.log").write_text(output)
+
+    if result.returncode != 0:
+        raise SpiceError(f"ngspice exited with {result.returncode} in {run_dir}")
+    check_log(output)
+    return parse_figures(output, list(figures))
+
+
+def run_many(jobs, workers=1):
+    """Run (deck, run_dir, figures, seed) jobs, each in its own folder."""
+    from concurrent.futures import ThreadPoolExecutor
+
+    with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
+        futures = [pool.submit(run, *job) for job in jobs]
+        return [future.result() for future in futures]

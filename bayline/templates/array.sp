@@ -1,0 +1,5 @@
+.subckt {{ array.name }} {{ array.ports | join(" ") }}
+{% for finger in fingers %}
+x{{ finger.name }} {{ finger.d }} {{ finger.g }} {{ finger.s }} {{ array.rail }} {{ array.device.subcircuit }} w={{ array.device.w | number }} l={{ array.device.l | number }}
+{% endfor %}
+.ends {{ array.name }}

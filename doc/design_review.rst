@@ -1,0 +1,141 @@
+Design review table
+===================
+
+The converter's plan was reviewed before design work began. Each finding
+below gives the failing case, its fix and the test or run that covers it. A
+finding whose test is not built yet names the part that will carry it and has
+a ``project:review:`` row in signoff/pending.
+
+First review of the plan
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The shared gate node of P3, P4 and P5 is a pole inside the loop. With P3
+       a quarter of P4 and gm/ID = 3 V⁻¹ it lies at 13 to 14 MHz, so a 15 MHz
+       crossover leaves at most 42° of phase margin.
+     - serious
+     - P3 is half of P4, the mirror runs near gm/ID = 2 V⁻¹ and the crossover
+       is held to half of this pole, budgeted together with N1's drain pole.
+     - The loop-gain bench at seven corners and three span points, and the ac
+       bench on the extracted converter. Not built yet
+       (``project:review:R1``). The output mirror cell already has P3 at half
+       of P4 and gm/ID of 1.7 V⁻¹ at tt.
+   * - R2
+     - No lone diode meets both VBIAS budgets. Its overdrive ratio between
+       ss 130 °C and ff −30 °C is 1.58 to 1.71, where 1.24 to 1.43 is needed,
+       and a series triode device makes it worse.
+     - serious
+     - The operating-point study starts from ss 130 °C at 3.0 V, ff −30 °C and
+       ss −30 °C and searches generators in the band. The row stays open with
+       its best figure if none closes it.
+     - The operating-point study and ``vbias_v`` of the transfer bench. Not
+       built yet (``project:review:R2``).
+   * - R3
+     - The triode margin was taken against VBIAS − Vtn, but N1 saturates at
+       vdsat, about 0.72 to 0.89 of that, so a design meeting the old margin
+       saturates N1 at a 1.35 V span top.
+     - serious
+     - The margin is taken from vdsat(N1) at each corner and reported. The
+       ±0.3 % DC linearity budget decides how small it may be.
+     - The characterisation run and the study table. Not built yet
+       (``project:review:R3``).
+   * - R4
+     - The ac bench ran at mid-span only, yet the loop gain moves by 19 % to
+       38 % across the span. A design with 6 MHz at mid-span can fail at the
+       bottom.
+     - serious
+     - The ac bench runs at the bottom, middle and top, and prints the least
+       ``f3db_mhz`` and the largest ``peaking_db``.
+     - The ac bench. Not built yet (``project:review:R4``).
+   * - R5
+     - A half-length N2 passes every binding row, because the uncancelled
+       square term adds only 0.2 % to 0.5 % of linearity error over the span.
+     - serious
+     - The fault is planted in the layout alone (LVS), in both views (the
+       design check on G and Ires) and against ``spec:linearity`` as a listed
+       miss.
+     - The three ``n2_half_length`` faults and the tests of
+       ``make check-design``. Not built yet (``project:review:R5``).
+   * - R6
+     - The mirror-ratio budget did not close. I1 is about 90 % of Iout,
+       P6/P7 were left out of the budget, and a sampled row with no corners is
+       sampled at tt alone.
+     - serious
+     - The locked row samples all seven corners. The target is
+       \|mean\| + 3.7σ ≤ 1.5 %, so σ(P4/P5) ≤ 0.31 %, with the P6/P7 drain
+       difference in the systematic part and the bench fed from {vdd}.
+     - ``spec:mirror_ratio`` in ``signoff run`` at seven corners over 30
+       samples on the extracted output mirror, and
+       ``tests/test_output_mirror_bench.py`` (Pelgrom comparison at tt).
+   * - R7
+     - The locked pending row ``vi_converter:faults:*`` would hide the loss of
+       a fault already caught.
+     - serious
+     - The locked pending list names one row for each planned fault, and each
+       row is dropped when its catch lands.
+     - signoff's lock check, and signoff's rule that a pending row under which
+       nothing fails must go. Until a fault is listed its row is a
+       ``project:fault:`` row.
+   * - R8
+     - The compensation capacitor was sized at bare oxide density. Contacts,
+       end caps and the ring leave about 70 % of the cell under gate.
+     - minor
+     - The density is measured on the capacitor's own drawn cell and carried
+       into the area budget.
+     - The capacitor primitive's characterisation. Not built yet
+       (``project:review:R8``).
+
+Second review of the plan
+-------------------------
+
+These cases were found by reading the plan. Each was checked with the
+shortest simulation that shows it, where one could be run before the part
+exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 30 25
+
+   * - #
+     - Failing case
+     - Fix
+     - Covered by
+   * - S1
+     - The loop gain holds gm(P4)/gN1, and N1's drain conductance gN1 falls
+       steeply from ss 130 °C at the span bottom to ff −30 °C at the span top,
+       where N1 is close to saturation. A compensation capacitor that gives
+       5 MHz at the first point then gives a crossover above the limit set by
+       the P3 to P5 gate pole at the second.
+     - The operating-point study holds a lower bound on gN1, chosen so that one
+       compensation network meets 5 MHz and 55° at every corner, and the span
+       top and VBIAS are chosen to keep it.
+     - The operating-point study and the loop-gain bench. Not built yet
+       (``project:review:S1``).
+   * - S2
+     - Only the output mirror is sampled for mismatch, yet the supply row has
+       about 2 % of margin at ff −30 °C. A VBIAS error against N1's threshold
+       of about 20 mV moves Iout enough to pass 300 µA.
+     - The transfer and supply benches run on the whole converter with 30
+       fixed-seed mismatch samples at ss 130 °C and both ff corners, and mean
+       ± 3σ is held to the locked limits.
+     - Mismatch runs of the transfer and supply benches. Not built yet
+       (``project:review:S2``).
+   * - S3
+     - The ring rule accepts a ring tied to its supply only in the labels.
+       Magic extracts the p substrate as one node, so a p-tap ring whose metal
+       wire to VSS is missing still passes LVS, and the extracted simulation
+       sees an ideal connection.
+     - The ring rule traces each ring to the block's supply pin through
+       metal, vias and contacts alone, never through substrate or well, with a
+       test in which that wire is missing.
+     - rules/guard_ring.py and its tests. Not built yet
+       (``project:review:S3``).

@@ -1,0 +1,100 @@
+import pytest
+
+from bayline.primitives.array import Array, Terminal
+from bayline.primitives.device import Device, RecordError
+from bayline.primitives.mirror import Branch, Mirror
+from blocks.vi_converter import design
+
+PFET = Device("pfet_g5v0d10v5", 6, 5)
+
+
+def pair(rows=("DABBAD",), terminals=None):
+    terminals = terminals or {"A": Terminal("M1", "X", "G", "VDD"), "B": Terminal("M2", "Y", "G", "VDD")}
+    return Array("pair", PFET, list(rows), terminals)
+
+
+def test_good_array():
+    array = pair()
+    assert array.finger_counts() == {"A": 2, "B": 2}
+    assert array.rail == "VDD"
+
+
+@pytest.mark.parametrize("model, w, l, message", [
+    ("pfet_g5v0d10v5", 0.41, 5, "outside"),
+    ("pfet_g5v0d10v5", 100.005, 5, "outside"),
+    ("nfet_g5v0d10v5", 3, 0.495, "outside"),
+    ("nfet_g5v0d10v5", 3, 20.205, "outside"),
+    ("pfet_g5v0d10v5", 3.002, 5, "grid"),
+    ("pfet_01v8", 3, 5, "unknown device model"),
+])
+def test_device_limits(model, w, l, message):
+    with pytest.raises(RecordError, match=message):
+        Device(model, w, l)
+
+
+def test_device_limits_inclusive():
+    Device("nfet_g5v0d10v5", 0.42, 0.5)
+    Device("nfet_g5v0d10v5", 100, 20.2)
+
+
+def test_wrong_kit():
+    with pytest.raises(RecordError, match="nokit"):
+        Device("pfet_g5v0d10v5", 6, 5, kit="nokit")
+
+
+def test_pattern_names_unknown_device():
+    with pytest.raises(RecordError, match="unknown device.*C"):
+        pair(rows=["DACBAD"])
+
+
+def test_device_with_zero_fingers():
+    terminals = {"A": Terminal("M1", "X", "G", "VDD"), "B": Terminal("M2", "Y", "G", "VDD"),
+                 "C": Terminal("M3", "Z", "G", "VDD")}
+    with pytest.raises(RecordError, match="zero fingers"):
+        pair(terminals=terminals)
+
+
+def test_row_without_end_dummies():
+    with pytest.raises(RecordError, match="dummy"):
+        pair(rows=["ABBAD"])
+
+
+def test_rows_of_unequal_length():
+    with pytest.raises(RecordError, match="differ"):
+        pair(rows=["DABBAD", "DBAD"])
+
+
+def test_three_rows():
+    with pytest.raises(RecordError, match="one or two rows"):
+        pair(rows=["DABD", "DBAD", "DABD"])
+
+
+def test_mirror_finger_count_must_match_pattern():
+    with pytest.raises(RecordError, match="3 fingers in the record but 2"):
+        Mirror("m", PFET, ["DABBAD"], [[Branch("A", "P1", 3, "G"), Branch("B", "P2", 2, "OUT")]])
+
+
+def test_mirror_with_zero_fingers():
+    with pytest.raises(RecordError, match="at least one finger"):
+        Mirror("m", PFET, ["DABBAD"], [[Branch("A", "P1", 0, "G"), Branch("B", "P2", 2, "OUT")]])
+
+
+def test_mirror_output_into_its_gate():
+    with pytest.raises(RecordError, match="own gate"):
+        Mirror("m", PFET, ["DABBAD"], [[Branch("A", "P1", 2, "G"), Branch("B", "P2", 2, "G")]])
+
+
+def test_output_mirror_record():
+    mirror = design.output_mirror()
+    assert mirror.ratio("P4") == 2 and mirror.ratio("P5") == 2 and mirror.ratio("P7") == 1
+    assert mirror.ports == ["VDD", "G1", "D1", "G2", "IOUT"]
+    text = mirror.spice()
+    assert text.count("sky130_fd_pr__pfet_g5v0d10v5 w=6 l=5") == 20
+    assert "m=" not in text
+
+
+def test_dummies_sit_on_the_rail():
+    fingers = design.output_mirror().fingers()
+    dummies = [finger for finger in fingers if finger.letter == "D"]
+    assert [finger.column for finger in dummies] == [0, 19]
+    assert all((finger.d, finger.g, finger.s) == ("VDD",) * 3 for finger in dummies)

@@ -1,0 +1,48 @@
+# bayline-vi
+
+bayline is a Python library of SKY130 layout primitives for thick-oxide
+(g5v0d10v5) analog design: current mirrors, matched transistor arrays with
+dummies, guard rings and, in later releases, common-centroid differential
+pairs. Each primitive is a Jinja2 SPICE template that batch ngspice runs, plus
+Python that writes the Magic Tcl which draws it. The library is proved on the
+all-MOS linear voltage-to-current converter of Imbrea at 3.3 V, built only
+from these primitives.
+
+## Set-up
+
+A fresh clone needs two commands:
+
+    make        # builds the converter's netlists and layouts, then runs signoff run signoff/vi_converter.toml
+    make test   # unit tests, the same build and the whole signoff run, then prints signoff/pending
+
+`.ci/run` creates a virtual environment in the clone, installs the package with
+its test extra into it and calls `make test`.
+
+## Tools
+
+| Tool | Used for |
+|---|---|
+| `signoff` | the project's sign-off: DRC, LVS, extraction and the specification table |
+| ngspice | characterisation benches and the sign-off benches |
+| Magic | drawing the cells from the generated Tcl, and writing GDS |
+| netgen, KLayout | run by `signoff` |
+| the sky130A kit in `$PDK_ROOT` | models, Magic technology and DRC decks |
+
+`signoff` is a tool that the project needs. Its last line is the verdict, and
+only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
+failing item is listed in signoff/pending, which `make test` prints.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `bayline/` | the library: `tech` (layout rules), `magic` (Tcl writer), `layout` (geometry), `spice` (templates and the ngspice runner), `primitives/` |
+| `bayline/templates/` | Jinja2 SPICE templates, a subcircuit and a bench for each primitive |
+| `blocks/vi_converter/` | `design.py` (records and operating point), `build.py` (netlists, benches and layouts into build/) |
+| `benches/` | sign-off decks, rendered by `make views` and committed |
+| `views/` | rendered netlists, committed, each naming its generator |
+| `signoff/` | configuration, the locked limits and the pending list |
+| `doc/` | primitives, design review table |
+| `tests/` | pytest, with own inputs in `tests/cases/` |
+
+Everything built goes to `build/`, which git ignores.
