@@ -99,7 +99,8 @@ Second review of the plan
 
 These cases were found by reading the plan. Each was checked with the
 shortest simulation that shows it, where one could be run before the part
-exists.
+exists. The table keeps the cases that held.
+
 
 .. list-table::
    :header-rows: 1
@@ -118,16 +119,25 @@ exists.
      - The operating-point study holds a lower bound on gN1, chosen so that one
        compensation network meets 5 MHz and 55° at every corner, and the span
        top and VBIAS are chosen to keep it.
-     - The operating-point study and the loop-gain bench. Not built yet
-       (``project:review:S1``).
+     - benches/review/s1_ss_hot.sp and s1_ff_cold.sp, run in batch ngspice,
+       gave gm(P4)/gN1 = 2.44 at ss 130 °C (VIN 1.05 V, VBIAS 2.8 V) and 17.9
+       at ff −30 °C (VIN 1.35 V, VBIAS 2.45 V), where N1 is already saturated
+       (vdsat 1.08 V). The spread of 7.4 is far above the 2.5 that one
+       capacitor can absorb. The bound itself goes into the operating-point
+       study and the loop-gain bench, not built yet (``project:review:S1``).
    * - S2
      - Only the output mirror is sampled for mismatch, yet the supply row has
-       about 2 % of margin at ff −30 °C. A VBIAS error against N1's threshold
-       of about 20 mV moves Iout enough to pass 300 µA.
+       about 2 % of margin at ff −30 °C, where about 2.2 µA more Iout reaches
+       300 µA. A VBIAS error against N1's threshold of about 20 mV does that.
      - The transfer and supply benches run on the whole converter with 30
        fixed-seed mismatch samples at ss 130 °C and both ff corners, and mean
        ± 3σ is held to the locked limits.
-     - Mismatch runs of the transfer and supply benches. Not built yet
+     - benches/review/s2_ff_cold.sp, run in batch ngspice, drew 30 samples of
+       N1 against an equal diode that sets VBIAS at ff −30 °C and gave a 3σ
+       shift of 1.9 µA in I1 from these two devices alone (the claim's 17 mV
+       used the PMOS constant, the kit's NMOS constant is 8.2 mV·µm). The
+       IBIAS copy and the output mirror add to it, so the case stands. The
+       mismatch runs of the converter are not built yet
        (``project:review:S2``).
    * - S3
      - The ring rule accepts a ring tied to its supply only in the labels.

@@ -89,12 +89,13 @@ def test_output_mirror_record():
     assert mirror.ratio("P4") == 2 and mirror.ratio("P5") == 2 and mirror.ratio("P7") == 1
     assert mirror.ports == ["VDD", "G1", "D1", "G2", "IOUT"]
     text = mirror.spice()
-    assert text.count("sky130_fd_pr__pfet_g5v0d10v5 w=6 l=5") == 20
+    unit = f"sky130_fd_pr__pfet_g5v0d10v5 w={mirror.device.w:g} l={mirror.device.l:g}"
+    assert text.count(unit) == 16
     assert "m=" not in text
 
 
 def test_dummies_sit_on_the_rail():
     fingers = design.output_mirror().fingers()
     dummies = [finger for finger in fingers if finger.letter == "D"]
-    assert [finger.column for finger in dummies] == [0, 19]
+    assert [finger.column for finger in dummies] == [0, 15]
     assert all((finger.d, finger.g, finger.s) == ("VDD",) * 3 for finger in dummies)

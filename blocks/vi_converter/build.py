@@ -34,7 +34,7 @@ def netlists(out):
 def benches(out):
     currents, drains = design.mirror_bias()
     environment = bench_environment()
-    for name in ("mirror",):
+    for name in ("mirror", "mirror_pole"):
         text = environment.get_template(f"{name}.sp").render(currents=currents, drains=drains)
         write(out / "benches" / f"{name}.sp", text)
 

@@ -10,7 +10,7 @@ OPERATING_POINT = {
     "iout_v": 1.2,
 }
 
-MIRROR_UNIT = Device("pfet_g5v0d10v5", w=6.0, l=7.0)
+MIRROR_UNIT = Device("pfet_g5v0d10v5", w=5.0, l=5.5)
 
 
 def output_mirror(ring=True):
