@@ -603,3 +603,38 @@ def strips(layout, layer, outline, inset, width, spacing):
     layout.add(layer, x0, y1 - width, x1, y1)
     layout.add(layer, x0, y0 + width + spacing, x0 + width, y1 - width - spacing)
     layout.add(layer, x1 - width, y0 + width + spacing, x1, y1 - width - spacing)
+
+
+def ring_cell(name, kind, width, height, rail, ring=True):
+    if kind not in tech.DEVICES:
+        raise ValueError(f"unknown device kind {kind!r}")
+    opening = [tech.steps(width), tech.steps(height)]
+    if min(opening) < g("difftap.1"):
+        raise ValueError(f"{name}: ring opening {width} x {height} um is too small")
+    sizes = Sizes(kind, g("difftap.2"), g("poly.1b"))
+    layout = Layout(name, kind)
+
+    half_x, half_y = opening[0] // 2, opening[1] // 2
+    inner = (-half_x, -half_y, opening[0] - half_x, opening[1] - half_y)
+    outline = (inner[0] - sizes.ring, inner[1] - sizes.ring, inner[2] + sizes.ring, inner[3] + sizes.ring)
+
+    loop(layout, METAL1, outline, sizes.ring_metal_inset, sizes.ring)
+    if ring:
+        loop(layout, layout.layers["tap"], outline, 0, sizes.ring)
+        loop(layout, LI, outline, sizes.ring_li_inset, sizes.ring)
+        strips(layout, layout.layers["tap_contact"], outline, sizes.ring_contact_inset,
+               sizes.contact, g("licon.2"))
+        strips(layout, MCON, outline, sizes.ring_mcon_inset, sizes.mcon, g("ct.2"))
+    layout.ring_outline, layout.ring_width = outline, sizes.ring
+
+    if layout.layers["well"]:
+        margin = tech.steps(tech.well_enclosure())
+        layout.add(layout.layers["well"], outline[0] - margin, outline[1] - margin,
+                   outline[2] + margin, outline[3] + margin)
+
+    side = sizes.ring - 2 * sizes.ring_metal_inset
+    x0, y0 = outline[0] + sizes.ring_metal_inset, outline[1] + sizes.ring_metal_inset
+    use = "power" if kind == "pfet" else "ground"
+    layout.ports = [rail]
+    layout.labels.append(Label(rail, METAL1, (x0, y0, x0 + side, y0 + side), 1, use))
+    return layout

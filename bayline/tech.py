@@ -147,3 +147,7 @@ def diffusion_to_tap(kind):
 
 def well_enclosure():
     return max(rule("difftap.17"), rule("difftap.19"))
+
+
+# nominal sheet resistance in ohms a square, from the extract section of the kit's Magic tech file
+SHEET_OHMS = {"locali": 12.8, "metal1": 0.125}

@@ -130,11 +130,16 @@ whose wire to VSS is missing. The rule is not built yet.
    * - ``rail``
      - net of the ring
 
+A ring is one net, so its subcircuit holds no device. ``characterise()``
+returns ``r_far_ohm``, the resistance of the ring's li and metal-1 straps in
+parallel from the port corner to the far corner, at the kit's nominal sheet
+resistance.
+
 Output mirror cell
 ------------------
 
 ``blocks.vi_converter.design.output_mirror()`` holds P3 to P7 of the
-converter in one row, ``DEFAABBCCBBAAFED``, on a 6 µm by 7 µm PMOS finger.
+converter in one row, ``DEFAABBCCBBAAFED``, on a 5 µm by 5.5 µm PMOS finger.
 
 .. list-table::
    :header-rows: 1

@@ -1,0 +1,3 @@
+* a tap ring is one net, and the kit extracts no device for it
+.subckt {{ ring.name }} {{ ring.rail }}
+.ends {{ ring.name }}

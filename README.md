@@ -39,10 +39,10 @@ failing item is listed in signoff/pending, which `make test` prints.
 | `bayline/` | the library: `tech` (layout rules), `magic` (Tcl writer), `layout` (geometry), `spice` (templates and the ngspice runner), `primitives/` |
 | `bayline/templates/` | Jinja2 SPICE templates, a subcircuit and a bench for each primitive |
 | `blocks/vi_converter/` | `design.py` (records and operating point), `build.py` (netlists, benches and layouts into build/) |
-| `benches/` | sign-off decks, rendered by `make views` and committed |
+| `benches/` | sign-off decks, rendered from `blocks/vi_converter/templates/` and committed by `make views`, and the review decks in `benches/review/` |
 | `views/` | rendered netlists, committed, each naming its generator |
 | `signoff/` | configuration, the locked limits and the pending list |
-| `doc/` | primitives, design review table |
+| `doc/` | primitives, the output mirror, design review table |
 | `tests/` | pytest, with own inputs in `tests/cases/` |
 
 Everything built goes to `build/`, which git ignores.
