@@ -1,4 +1,3 @@
-import os
 import subprocess
 from pathlib import Path
 
@@ -15,13 +14,7 @@ class MagicError(RuntimeError):
 
 
 def rcfile():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise MagicError("PDK_ROOT is not set")
-    path = Path(root) / RCFILE
-    if not path.is_file():
-        raise MagicError(f"Magic startup file not found: {path}")
-    return path
+    return tech.kit_file(RCFILE, MagicError)
 
 
 def micron(value):

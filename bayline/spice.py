@@ -6,6 +6,8 @@ from pathlib import Path
 
 import jinja2
 
+from bayline import tech
+
 TEMPLATES = Path(__file__).parent / "templates"
 
 MODEL_LIBRARY = "sky130A/libs.tech/combined/sky130.lib.spice"
@@ -42,18 +44,8 @@ def render(template, **values):
     return environment().get_template(template).render(**values)
 
 
-def pdk_root():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise SpiceError("PDK_ROOT is not set")
-    library = Path(root) / MODEL_LIBRARY
-    if not library.is_file():
-        raise SpiceError(f"model library not found: {library}")
-    return Path(root)
-
-
 def model_library():
-    return str(pdk_root() / MODEL_LIBRARY)
+    return str(tech.kit_file(MODEL_LIBRARY, SpiceError))
 
 
 def parse_figures(text, names):

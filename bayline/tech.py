@@ -1,3 +1,6 @@
+import os
+from pathlib import Path
+
 # every value is in micrometres, as the kit's rule decks state them
 GRID = 0.005
 
@@ -151,3 +154,13 @@ def well_enclosure():
 
 # nominal sheet resistance in ohms a square, from the extract section of the kit's Magic tech file
 SHEET_OHMS = {"locali": 12.8, "metal1": 0.125}
+
+
+def kit_file(relative, error=FileNotFoundError):
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise error("PDK_ROOT is not set")
+    path = Path(root) / relative
+    if not path.is_file():
+        raise error(f"kit file not found: {path}")
+    return path

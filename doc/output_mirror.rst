@@ -118,7 +118,14 @@ spread between mean − 3σ and mean + 3σ.
      - 1.09
 
 The locked row holds mean ± 3σ within ±1.5 %, and the worst corner is
-ff −30 °C at 1.195 %. The gate pole of G1 on the extracted cell, from
+ff −30 °C at 1.195 %, where \|mean\| + 3.7σ also stays under 1.5 %.
+
+The σ of P4 against P5 alone sits at the edge of its 0.31 % share. The kit's
+12 mV·µm over four 27.5 µm² fingers, at gm/ID of 1.68 V⁻¹ and with the model's
+factor of 1.2, gives 0.32 % at ff −30 °C and 0.28 % at tt. Thirty samples of
+``Mirror.characterise`` with seeds 1 to 30 gave 0.27 % and 0.23 % there. A
+30-sample σ moves by about 13 % from one set of seeds to another, which is why
+signoff's own seeds give a larger spread than these. The gate pole of G1 on the extracted cell, from
 ``signoff sim signoff/vi_converter.toml mirror_pole --corner C``:
 
 .. list-table::

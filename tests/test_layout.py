@@ -113,16 +113,21 @@ def within(box, regions):
     return any(covered([region], box) for region in regions)
 
 
+def assert_ring_closed(cell):
+    sides = band(cell.ring_outline, cell.ring_width).values()
+    for layer in (cell.layers["tap"], "locali", "metal1"):
+        ring = [box for box in cell.boxes[layer] if within(box, sides)]
+        outline = (min(b[0] for b in ring), min(b[1] for b in ring),
+                   max(b[2] for b in ring), max(b[3] for b in ring))
+        width = min(min(b[2] - b[0], b[3] - b[1]) for b in ring)
+        for side, region in band(outline, width).items():
+            assert covered(ring, region), f"{layer} ring has a gap on the {side}"
+
+
 def test_ring_is_closed_and_contacted(mirror, pair):
     for cell in (mirror, pair):
+        assert_ring_closed(cell)
         sides = band(cell.ring_outline, cell.ring_width).values()
-        for layer in (cell.layers["tap"], "locali", "metal1"):
-            ring = [box for box in cell.boxes[layer] if within(box, sides)]
-            outline = (min(b[0] for b in ring), min(b[1] for b in ring),
-                       max(b[2] for b in ring), max(b[3] for b in ring))
-            width = min(min(b[2] - b[0], b[3] - b[1]) for b in ring)
-            for side, region in band(outline, width).items():
-                assert covered(ring, region), f"{layer} ring has a gap on the {side}"
 
         x0, y0, x1, y1 = cell.ring_outline
         corner = 2 * (cell.ring_width + tech.grid("ct.2"))

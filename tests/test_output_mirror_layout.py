@@ -2,7 +2,7 @@ import pytest
 
 from bayline import tech
 from blocks.vi_converter import design
-from test_layout import band, covered, within
+from test_layout import assert_ring_closed, band, covered, within
 
 
 @pytest.fixture(scope="module")
@@ -30,14 +30,8 @@ def test_dummies_at_both_ends(cell):
 
 
 def test_ring_closed_and_only_body_contact(cell):
+    assert_ring_closed(cell)
     sides = band(cell.ring_outline, cell.ring_width).values()
-    for layer in (cell.layers["tap"], "locali", "metal1"):
-        ring = [box for box in cell.boxes[layer] if within(box, sides)]
-        outline = (min(b[0] for b in ring), min(b[1] for b in ring),
-                   max(b[2] for b in ring), max(b[3] for b in ring))
-        width = min(min(b[2] - b[0], b[3] - b[1]) for b in ring)
-        for side, region in band(outline, width).items():
-            assert covered(ring, region), f"{layer} ring has a gap on the {side}"
     assert all(within(box, sides) for box in cell.boxes[cell.layers["tap"]])
     assert covered(cell.boxes["nwell"], cell.ring_outline)
 

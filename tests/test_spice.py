@@ -58,5 +58,5 @@ def test_rendered_device_template():
 
 def test_missing_pdk_fails(monkeypatch):
     monkeypatch.setenv("PDK_ROOT", "/nonexistent/nokit")
-    with pytest.raises(spice.SpiceError, match="model library"):
+    with pytest.raises(spice.SpiceError, match="kit file"):
         spice.model_library()

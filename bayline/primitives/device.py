@@ -1,6 +1,6 @@
 from dataclasses import dataclass
 
-from bayline import spice
+from bayline import spice, tech
 
 KIT = "sky130"
 
@@ -10,15 +10,17 @@ MODELS = {
     "nfet_g5v0d10v5": {"polarity": "n", "w": (0.42, 100.0), "l": (0.5, 20.2)},
 }
 
-GRID = 0.005
-
-
 class RecordError(ValueError):
     pass
 
 
 def on_grid(value):
-    return abs(value / GRID - round(value / GRID)) < 1e-6
+    return abs(value / tech.GRID - round(value / tech.GRID)) < 1e-6
+
+
+def check_kit(kit):
+    if kit != KIT:
+        raise RecordError(f"unknown kit {kit!r}: only {KIT} is supported")
 
 
 @dataclass(frozen=True)
@@ -29,8 +31,7 @@ class Device:
     kit: str = KIT
 
     def __post_init__(self):
-        if self.kit != KIT:
-            raise RecordError(f"unknown kit {self.kit!r}: only {KIT} is supported")
+        check_kit(self.kit)
         if self.model not in MODELS:
             raise RecordError(f"unknown device model {self.model!r}: expected one of "
                               + ", ".join(sorted(MODELS)))
@@ -40,7 +41,7 @@ class Device:
             if not isinstance(value, (int, float)) or not low <= value <= high:
                 raise RecordError(f"{self.model} {name} = {value} um is outside {low} to {high} um")
             if not on_grid(value):
-                raise RecordError(f"{self.model} {name} = {value} um is off the {GRID} um grid")
+                raise RecordError(f"{self.model} {name} = {value} um is off the {tech.GRID} um grid")
 
     @property
     def polarity(self):

@@ -2,7 +2,7 @@ from dataclasses import dataclass
 
 from bayline import spice, tech
 from bayline.primitives.array import NET
-from bayline.primitives.device import KIT, RecordError, on_grid
+from bayline.primitives.device import KIT, RecordError, check_kit, on_grid
 
 KINDS = {"ntap": "pfet", "ptap": "nfet"}
 
@@ -17,8 +17,7 @@ class GuardRing:
     kit: str = KIT
 
     def __post_init__(self):
-        if self.kit != KIT:
-            raise RecordError(f"unknown kit {self.kit!r}: only {KIT} is supported")
+        check_kit(self.kit)
         if self.kind not in KINDS:
             raise RecordError(f"ring kind {self.kind!r} must be one of {', '.join(KINDS)}")
         if not NET.match(self.name) or not NET.match(self.rail):
