@@ -1,4 +1,6 @@
 * rendered by blocks/vi_converter/build.py from the records in blocks/vi_converter/design.py
+* mirror P3:P4:P5 = 2:4:4 fingers
+* mirror P6:P7 = 2:2 fingers
 .subckt output_mirror VDD G1 D1 G2 IOUT
 xdummy0 VDD VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=5.5
 xp6_0 G2 G2 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=5.5

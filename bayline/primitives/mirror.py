@@ -60,6 +60,9 @@ class Mirror(Array):
         if len(set(letters)) != len(letters):
             raise RecordError(f"mirror letters repeat: {letters}")
 
+    def spice(self):
+        return spice.render("mirror.sp", mirror=self, array=self, fingers=self.fingers())
+
     def ratio(self, name):
         for group in self.groups:
             for branch in group:
