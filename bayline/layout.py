@@ -309,6 +309,7 @@ class Row:
         self.boxes = {}
         self.outward = []
         self.buses = {}
+        self.straps = {}
         self.fingers = []
 
     def add(self, layer, x0, y0, x1, y1):
@@ -365,6 +366,7 @@ class Row:
         if net == self.rail:
             self.outward.append(strap)
             return []
+        self.straps.setdefault(net, []).append(middle)
         return [self.via_on(net, strap)]
 
     def via_on(self, net, strap):
@@ -531,13 +533,26 @@ def array_cell(name, kind, w, l, rows, terminals, rail, ring=True, ports=None):
     for index, net in enumerate(layout.ports, start=1):
         if net == rail:
             side = sizes.ring - 2 * sizes.ring_metal_inset
-            box = (ring_metal[0], ring_metal[1], ring_metal[0] + side, ring_metal[1] + side)
+            middle = (ring_metal[0] + ring_metal[2] - side) // 2
+            box = (middle, ring_metal[1], middle + side, ring_metal[1] + side)
             use = "power" if kind == "pfet" else "ground"
             layout.labels.append(Label(net, METAL1, box, index, use))
             continue
-        x0, y0, _, y1 = next(row_buses[net] for row_buses in buses if net in row_buses)
-        layout.labels.append(Label(net, METAL2, (x0, y0, x0 + sizes.via, y1), index, "signal"))
+        row = next(i for i, row_buses in enumerate(buses) if net in row_buses)
+        x0, y0, x1, y1 = buses[row][net]
+        x = label_x(drawn[row].straps.get(net), x0, x1, sizes.via)
+        layout.labels.append(Label(net, METAL2, (x, y0, x + sizes.via, y1), index, "signal"))
     return layout
+
+
+def label_x(straps, left, right, width):
+    # a port sits where its drain current enters the bus, at the strap nearest the centroid of
+    # the drain straps, so that no DC current runs along a bus that also feeds gates
+    if not straps:
+        return (left + right - width) // 2
+    centre = sum(straps) / len(straps)
+    nearest = min(straps, key=lambda x: (abs(x - centre), x))
+    return nearest - width // 2
 
 
 def join_rows(layout, buses, straps, sizes):

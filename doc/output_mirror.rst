@@ -68,10 +68,12 @@ with no mismatch).
 Results after extraction
 ------------------------
 
-The figures below come from ``signoff run signoff/vi_converter.toml`` on the
-extracted cell, 30 fixed-seed samples a corner, as ``make test`` runs it
-(build/signoff/vi_converter/spec/values.csv). The 3σ column is half the
-spread between mean − 3σ and mean + 3σ.
+The cell is extracted with wire resistance (``parasitics = "rc"``), because
+the copy error is a DC figure that the resistance of the VDD ring and of the
+gate bus moves. The figures below come from
+``signoff run signoff/vi_converter.toml``, 30 fixed-seed samples a corner, as
+``make test`` runs it (build/signoff/vi_converter/spec/values.csv). The 3σ
+column is half the spread between mean − 3σ and mean + 3σ.
 
 .. list-table::
    :header-rows: 1
@@ -82,50 +84,64 @@ spread between mean − 3σ and mean + 3σ.
      - Mean + 3σ (%)
      - \|mean\| + 3.7σ (%)
    * - tt
-     - 0.180
-     - 0.849
-     - 1.030
-     - 1.23
+     - 0.105
+     - 0.848
+     - 0.953
+     - 1.15
    * - tt_cold
-     - 0.182
-     - 0.971
-     - 1.153
-     - 1.38
+     - 0.096
+     - 0.969
+     - 1.065
+     - 1.29
    * - tt_hot
-     - 0.204
-     - 0.701
-     - 0.905
-     - 1.07
+     - 0.142
+     - 0.700
+     - 0.843
+     - 1.01
    * - ss_cold
-     - 0.159
-     - 0.959
-     - 1.118
-     - 1.34
+     - 0.074
+     - 0.957
+     - 1.031
+     - 1.25
    * - ss_hot
-     - 0.233
-     - 0.692
-     - 0.924
-     - 1.09
+     - 0.173
+     - 0.691
+     - 0.864
+     - 1.02
    * - ff_cold
-     - 0.213
-     - 0.982
-     - 1.195
-     - 1.42
+     - 0.125
+     - 0.980
+     - 1.106
+     - 1.33
    * - ff_hot
-     - 0.213
-     - 0.710
-     - 0.922
-     - 1.09
+     - 0.150
+     - 0.709
+     - 0.858
+     - 1.02
 
 The locked row holds mean ± 3σ within ±1.5 %, and the worst corner is
-ff −30 °C at 1.195 %, where \|mean\| + 3.7σ also stays under 1.5 %.
+ff −30 °C at 1.106 %, where \|mean\| + 3.7σ also stays under 1.5 %.
+
+Each port label marks where the block above must connect, and the wiring
+inside the cell was drawn for it. G1 and G2 are labelled at the drain strap of
+their diode, so the diode current never runs along the bus that feeds the
+copies' gates. With G1 labelled at the end of its bus instead, 42.5 µA along
+the thin metal-2 bus shifted the gates of P4 and P5 apart and moved the
+nominal error by −0.16 %. VDD is labelled at the middle of the ring's lower
+side. The resistance of the ring still lowers the nominal error at tt from
+0.167 % on the schematic to 0.092 % on the extracted cell, and shorting the
+VDD wiring in that netlist brings it back to 0.167 % (a batch ngspice run of
+the extracted netlist with the bench's bias). A wider ring metal would remove
+the rest.
 
 The σ of P4 against P5 alone sits at the edge of its 0.31 % share. The kit's
 12 mV·µm over four 27.5 µm² fingers, at gm/ID of 1.68 V⁻¹ and with the model's
 factor of 1.2, gives 0.32 % at ff −30 °C and 0.28 % at tt. Thirty samples of
 ``Mirror.characterise`` with seeds 1 to 30 gave 0.27 % and 0.23 % there. A
-30-sample σ moves by about 13 % from one set of seeds to another, which is why
-signoff's own seeds give a larger spread than these. The gate pole of G1 on the extracted cell, from
+30-sample σ has a standard error of about 13 %, and signoff's seeds gave the
+larger spread of the table above.
+
+The gate pole of G1 on the extracted cell, from
 ``signoff sim signoff/vi_converter.toml mirror_pole --corner C``:
 
 .. list-table::
@@ -141,12 +157,12 @@ signoff's own seeds give a larger spread than these. The gate pole of G1 on the 
      - ff_hot
    * - G1 pole (MHz)
      - 16.0
-     - 18.5
+     - 18.4
      - 13.2
-     - 18.3
+     - 18.2
      - 13.1
-     - 18.7
-     - 13.4
+     - 18.6
+     - 13.3
 
 At 13.1 MHz the hot corners leave a crossover of at most 6.6 MHz, close to
 the 5 MHz bandwidth row, so the amplifier's compensation has little room

@@ -71,6 +71,12 @@ and the ring's net. A record is refused when a pattern names a letter with no
 terminal, a terminal letter has no finger, a row lacks its end dummies, rows
 differ in length, or a net name is not legal.
 
+Each net other than the rail runs on its own metal-2 bus, and the rail on
+the ring's metal 1. A bus port is labelled at the drain strap nearest the
+centroid of the net's drain straps (at the diode of a mirror), or at the middle
+of a bus that only feeds gates. The rail port is labelled at the middle of the
+ring's lower side. The block above connects there.
+
 ``characterise()`` biases every device's fingers alike at ``vgs`` and
 ``vds`` and returns each device's current per finger (``i_NAME``). With
 ``samples`` it draws kit mismatch, one fixed seed a sample.
