@@ -241,3 +241,16 @@ def test_magic_draws_clean_array(tmp_path):
     assert all(fields[5] == "sky130_fd_pr__pfet_g5v0d10v5" and "w=6" in fields
                and "l=5" in fields and fields[4] == "VDD" for fields in devices)
     assert sum(fields[1:5] == ["VDD"] * 4 for fields in devices) == 2
+
+
+def test_label_sits_at_the_strap_nearest_the_drain_centroid():
+    assert layout.label_x([100, 300, 900], 0, 1000, 20) == 290
+    assert layout.label_x([900, 300, 100], 0, 1000, 20) == 290
+    # a tie goes to the left strap, whatever the order
+    assert layout.label_x([200, 400], 0, 1000, 20) == 190
+    assert layout.label_x([400, 200], 0, 1000, 20) == 190
+
+
+def test_label_of_a_gate_only_bus_is_centred():
+    assert layout.label_x(None, 0, 1000, 20) == 490
+    assert layout.label_x([], -500, 500, 20) == -10

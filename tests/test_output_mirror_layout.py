@@ -39,3 +39,12 @@ def test_ring_closed_and_only_body_contact(cell):
 def test_ports_in_record_order(cell):
     assert [label.net for label in sorted(cell.labels, key=lambda label: label.index)] == \
         ["VDD", "G1", "D1", "G2", "IOUT"]
+
+
+def test_diode_nets_are_labelled_at_their_diode(cell):
+    labels = {label.net: label for label in cell.labels}
+    p3 = sorted((f for f in cell.fingers if f.device == "C"), key=lambda f: f.x0)
+    drain_x = tech.GRID * (p3[0].x1 + p3[1].x0) / 2
+    x0, _, x1, _ = labels["G1"].box
+    assert abs(tech.GRID * (x0 + x1) / 2 - drain_x) <= tech.GRID
+    assert labels["G1"].layer == "metal2" and labels["VDD"].layer == "metal1"
