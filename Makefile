@@ -2,7 +2,7 @@ PYTHON ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
 CONFIG := signoff/vi_converter.toml
 BUILD := build
 
-.PHONY: all build netlists benches layouts signoff unit test pending views clean
+.PHONY: all build netlists benches layouts signoff wire-rc unit test pending views clean
 
 all: build signoff
 
@@ -20,6 +20,12 @@ layouts:
 signoff:
 	signoff run $(CONFIG)
 
+# signoff simulates the extracted wiring at nominal sheet resistance at every corner, so the
+# mirror row is run again here with the wire resistance of the corner's extract style
+wire-rc:
+	signoff extract $(CONFIG) output_mirror
+	$(PYTHON) -m blocks.vi_converter.wire_rc
+
 unit:
 	$(PYTHON) -m pytest -q
 
@@ -27,7 +33,7 @@ pending:
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
-test: unit build signoff pending
+test: unit build signoff wire-rc pending
 
 # refresh the committed copies of generated views after a change to a record
 views: netlists benches

@@ -164,3 +164,7 @@ def kit_file(relative, error=FileNotFoundError):
     if not path.is_file():
         raise error(f"kit file not found: {path}")
     return path
+
+# widest change of li, metal-1 and metal-2 sheet resistance in the kit's hrhc and lrlc
+# extract styles against the nominal one (li 17.0 and 10.5 against 12.8 ohms a square)
+WIRE_RESISTANCE_SCALE = {"high": 17000 / 12800, "low": 10500 / 12800}

@@ -149,3 +149,55 @@ exists. The table keeps the cases that held.
        test in which that wire is missing.
      - rules/guard_ring.py and its tests. Not built yet
        (``project:review:S3``).
+
+Review of the output mirror
+---------------------------
+
+The output mirror's sizing, layout and extraction were checked against the
+plan in an independent review, with ngspice runs at the worst corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The G1 pole was measured only at the provisional 42.5 µA. At ss 130 °C
+       the budget leaves about 32.5 µA in P3, and the pole of the extracted
+       cell falls from 13.1 MHz to 11.7 MHz, which caps the crossover near
+       5.6 MHz against the 5 MHz row.
+     - serious
+     - The pending row states the figure at the lower current, and the
+       mirror_pole bench takes per-corner currents once the operating point
+       is fixed. The finger is chosen again against the pole at that current.
+     - ``project:weakness:g1_pole`` in signoff/pending, and the operating-point
+       study (``project:study:operating_point``).
+   * - M2
+     - σ of P4 against P5 is 0.34 % over 30 samples at ff −30 °C and 0.32 %
+       from the kit's constant, above the 0.31 % share, though
+       \|mean\| + 3.7σ holds.
+     - minor
+     - Kept, because a longer finger lowers the G1 pole of M1. A finger of
+       4.25 µm by 5.8 µm would reach 0.30 % but leaves P4 only 0.24 V above
+       vdsat at ss 130 °C.
+     - ``project:weakness:p4_p5_sigma`` in signoff/pending.
+   * - M3
+     - The extracted mean depends on the VDD ring's resistance, and the wire
+       R and C are simulated at nominal sheet values at every corner. Scaling
+       the wire resistance by 1.5 at ss 130 °C moved the ratio error by 0.03 %.
+     - minor
+     - ``make wire-rc`` runs the mirror row again with the wire resistance of
+       the kit's hrhc and lrlc extract styles, and fails when the shifted row
+       leaves the limits. Widening the ring metal is left to a later layout.
+     - ``make wire-rc`` in ``make test``, tests/test_wire_rc.py, and
+       ``project:tool:wire_rc``.
+   * - M4
+     - A mirror record with several groups accepted a copy draining into
+       another group's gate, and two diodes on one gate net.
+     - minor
+     - The record is refused in both cases before anything is drawn.
+     - tests/test_records.py.

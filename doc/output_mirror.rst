@@ -164,9 +164,13 @@ The gate pole of G1 on the extracted cell, from
      - 18.6
      - 13.3
 
-At 13.1 MHz the hot corners leave a crossover of at most 6.6 MHz, close to
-the 5 MHz bandwidth row, so the amplifier's compensation has little room
-there. The cell measures 735 µm² in signoff's area figure.
+The bench sinks the provisional 42.5 µA at every corner. At ss 130 °C the
+supply budget leaves Iout near 75 µA at the top of the span, so P3 carries
+about 32.5 µA there, and the pole falls to 11.7 MHz (the same bench with that
+current, run in batch ngspice on the extracted cell). The loop crossover can
+then be at most 5.6 MHz, close to the 5 MHz bandwidth row, so the amplifier's
+compensation has little room at the hot corners. The bench takes the currents
+of each corner once the operating point is fixed. The cell measures 735 µm² in signoff's area figure.
 
 The spread at tt is compared in tests/test_output_mirror_bench.py with the
 Pelgrom estimate from the kit's 12 mV·µm and the simulated gm/ID, and must lie

@@ -101,8 +101,9 @@ ratio of a copy is its finger count over the diode's.
    * - ``name``, ``device``, ``rows``, ``ports``, ``ring``
      - as for ``Array``
 
-The finger count of each branch must equal its count in the pattern, and a copy
-may not drain into its own gate. ``characterise(currents, drains)`` sinks the
+The finger count of each branch must equal its count in the pattern. Two
+diodes may not share a gate net, and no copy may drain into the gate net of
+any group. ``characterise(currents, drains)`` sinks the
 given current from each diode, holds each copy's drain at the given voltage,
 and returns the copy currents (``i_NAME``) and each branch's gm/ID
 (``gm_id_NAME``).

@@ -80,7 +80,7 @@ def test_mirror_with_zero_fingers():
 
 
 def test_mirror_output_into_its_gate():
-    with pytest.raises(RecordError, match="own gate"):
+    with pytest.raises(RecordError, match="drains into the gate net G"):
         Mirror("m", PFET, ["DABBAD"], [[Branch("A", "P1", 2, "G"), Branch("B", "P2", 2, "G")]])
 
 
@@ -99,3 +99,22 @@ def test_dummies_sit_on_the_rail():
     dummies = [finger for finger in fingers if finger.letter == "D"]
     assert [finger.column for finger in dummies] == [0, 15]
     assert all((finger.d, finger.g, finger.s) == ("VDD",) * 3 for finger in dummies)
+
+
+def two_groups(first, second, rows=("DEFAACCAAFED",)):
+    return Mirror("m", PFET, list(rows), [first, second])
+
+
+def test_copy_into_the_other_groups_gate():
+    with pytest.raises(RecordError, match="P7 drains into the gate net G1"):
+        two_groups([Branch("C", "P3", 2, "G1"), Branch("A", "P4", 4, "D1")],
+                   [Branch("E", "P6", 2, "G2"), Branch("F", "P7", 2, "G1")])
+    with pytest.raises(RecordError, match="P4 drains into the gate net G2"):
+        two_groups([Branch("C", "P3", 2, "G1"), Branch("A", "P4", 4, "G2")],
+                   [Branch("E", "P6", 2, "G2"), Branch("F", "P7", 2, "IOUT")])
+
+
+def test_two_diodes_on_one_gate():
+    with pytest.raises(RecordError, match="share a gate net"):
+        two_groups([Branch("C", "P3", 2, "G1"), Branch("A", "P4", 4, "D1")],
+                   [Branch("E", "P6", 2, "G1"), Branch("F", "P7", 2, "IOUT")])

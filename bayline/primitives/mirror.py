@@ -53,12 +53,16 @@ class Mirror(Array):
                     raise RecordError(f"{branch.name} must have at least one finger, "
                                       f"not {branch.fingers}")
                 letters.append(branch.letter)
-            gate = group[0].drain
-            for branch in group[1:]:
-                if branch.drain == gate:
-                    raise RecordError(f"{branch.name} drains into its own gate net {gate}")
         if len(set(letters)) != len(letters):
             raise RecordError(f"mirror letters repeat: {letters}")
+
+        gates = [group[0].drain for group in self.groups]
+        if len(set(gates)) != len(gates):
+            raise RecordError(f"two diodes share a gate net: {gates}")
+        for group in self.groups:
+            for branch in group[1:]:
+                if branch.drain in gates:
+                    raise RecordError(f"{branch.name} drains into the gate net {branch.drain}")
 
     def spice(self):
         return spice.render("mirror.sp", mirror=self, array=self, fingers=self.fingers())

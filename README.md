@@ -13,7 +13,7 @@ from these primitives.
 A fresh clone needs two commands:
 
     make        # builds the converter's netlists and layouts, then runs signoff run signoff/vi_converter.toml
-    make test   # unit tests, the same build and the whole signoff run, then prints signoff/pending
+    make test   # unit tests, the same build, the whole signoff run and the wire RC check, then prints signoff/pending
 
 `.ci/run` creates a virtual environment in the clone, installs the package with
 its test extra into it and calls `make test`.
