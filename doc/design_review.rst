@@ -120,9 +120,10 @@ exists. The table keeps the cases that held.
        compensation network meets 5 MHz and 55° at every corner, and the span
        top and VBIAS are chosen to keep it.
      - benches/review/s1_ss_hot.sp and s1_ff_cold.sp, run in batch ngspice,
-       gave gm(P4)/gN1 = 2.44 at ss 130 °C (VIN 1.05 V, VBIAS 2.8 V) and 17.9
-       at ff −30 °C (VIN 1.35 V, VBIAS 2.45 V), where N1 is already saturated
-       (vdsat 1.08 V). The spread of 7.4 is far above the 2.5 that one
+       gave gm(P4)/gN1 = 2.51 at ss 130 °C (VIN 1.05 V, VBIAS 2.8 V) and 18.6
+       at ff −30 °C (VIN 1.35 V, VBIAS 2.45 V) with the output mirror's
+       5 µm by 5.5 µm fingers, where N1 is already saturated (vdsat 1.08 V).
+       The spread of 7.4 is far above the 2.5 that one
        capacitor can absorb. The bound itself goes into the operating-point
        study and the loop-gain bench, not built yet (``project:review:S1``).
    * - S2

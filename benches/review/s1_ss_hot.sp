@@ -8,13 +8,13 @@ vbias gb 0 2.8
 vn1 dn 0 1.05
 xn1 dn gb 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=3 l=3.5
 ip3 g 0 40u
-xp3_0 g g vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=6 l=7
-xp3_1 g g vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=6 l=7
+xp3_0 g g vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=5.5
+xp3_1 g g vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=5.5
 vp4 dp 0 1.05
-xp4_0 dp g vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=6 l=7
-xp4_1 dp g vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=6 l=7
-xp4_2 dp g vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=6 l=7
-xp4_3 dp g vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=6 l=7
+xp4_0 dp g vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=5.5
+xp4_1 dp g vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=5.5
+xp4_2 dp g vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=5.5
+xp4_3 dp g vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=5.5
 
 .control
 op
