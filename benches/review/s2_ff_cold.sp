@@ -1,4 +1,4 @@
-* review case 2: spread of I1 from N1 against an equal VBIAS diode, ff -30 C
+* review case S2: spread of I1 from N1 against an equal VBIAS diode, ff -30 C
 * 30 mismatch samples, seeds 1 to 30, each drawn by setseed and reset
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ff_mm
 .temp -30
