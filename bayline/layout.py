@@ -511,10 +511,7 @@ def array_cell(name, kind, w, l, rows, terminals, rail, ring=True, ports=None):
         for box in row_buses.values():
             layout.add(METAL2, *box)
 
-    outline = draw_ring(layout, sizes, ring)
-    layout.ring_outline, layout.ring_width = outline, sizes.ring
-    ring_metal = (outline[0] + sizes.ring_metal_inset, outline[1] + sizes.ring_metal_inset,
-                  outline[2] - sizes.ring_metal_inset, outline[3] - sizes.ring_metal_inset)
+    ring_metal = draw_ring(layout, sizes, ring_outline(layout, sizes), ring)
 
     # rail straps run out across the ring metal
     for (x0, y0, x1, y1), upward in outward:
@@ -523,20 +520,11 @@ def array_cell(name, kind, w, l, rows, terminals, rail, ring=True, ports=None):
         else:
             layout.add(METAL1, x0, ring_metal[1], x1, y1)
 
-    if layers["well"]:
-        margin = tech.steps(tech.well_enclosure())
-        layout.add(layers["well"], outline[0] - margin, outline[1] - margin,
-                   outline[2] + margin, outline[3] + margin)
-
     # ports on the bus metal and the ring metal
     layout.ports = list(ports) if ports is not None else net_order(terminals, rail)
     for index, net in enumerate(layout.ports, start=1):
         if net == rail:
-            side = sizes.ring - 2 * sizes.ring_metal_inset
-            middle = (ring_metal[0] + ring_metal[2] - side) // 2
-            box = (middle, ring_metal[1], middle + side, ring_metal[1] + side)
-            use = "power" if kind == "pfet" else "ground"
-            layout.labels.append(Label(net, METAL1, box, index, use))
+            rail_label(layout, sizes, ring_metal, rail, index)
             continue
         row = next(i for i, row_buses in enumerate(buses) if net in row_buses)
         x0, y0, x1, y1 = buses[row][net]
@@ -573,7 +561,7 @@ def join_rows(layout, buses, straps, sizes):
             row_buses[net] = (bx0, by0, max(bx1, x1 + sizes.via_metal2), by1)
 
 
-def draw_ring(layout, sizes, ring):
+def ring_outline(layout, sizes):
     layers = layout.layers
     clearance = ring_clearance(layout.kind, sizes)
     inner = [None, None, None, None]
@@ -587,18 +575,39 @@ def draw_ring(layout, sizes, ring):
             inner[axis + 2] = (high + value if inner[axis + 2] is None
                                else max(inner[axis + 2], high + value))
     width = sizes.ring
-    outline = (inner[0] - width, inner[1] - width, inner[2] + width, inner[3] + width)
+    return (inner[0] - width, inner[1] - width, inner[2] + width, inner[3] + width)
+
+
+def draw_ring(layout, sizes, outline, ring):
+    layers = layout.layers
+    width = sizes.ring
 
     # without the ring only its metal stays, which still carries the rail
     loop(layout, METAL1, outline, sizes.ring_metal_inset, width)
-    if not ring:
-        return outline
-    loop(layout, layers["tap"], outline, 0, width)
-    loop(layout, LI, outline, sizes.ring_li_inset, width)
-    strips(layout, layers["tap_contact"], outline, sizes.ring_contact_inset, sizes.contact,
-           g("licon.2"))
-    strips(layout, MCON, outline, sizes.ring_mcon_inset, sizes.mcon, g("ct.2"))
-    return outline
+    if ring:
+        loop(layout, layers["tap"], outline, 0, width)
+        loop(layout, LI, outline, sizes.ring_li_inset, width)
+        strips(layout, layers["tap_contact"], outline, sizes.ring_contact_inset, sizes.contact,
+               g("licon.2"))
+        strips(layout, MCON, outline, sizes.ring_mcon_inset, sizes.mcon, g("ct.2"))
+    layout.ring_outline, layout.ring_width = outline, width
+
+    if layers["well"]:
+        margin = tech.steps(tech.well_enclosure())
+        layout.add(layers["well"], outline[0] - margin, outline[1] - margin,
+                   outline[2] + margin, outline[3] + margin)
+
+    inset = sizes.ring_metal_inset
+    return (outline[0] + inset, outline[1] + inset, outline[2] - inset, outline[3] - inset)
+
+
+def rail_label(layout, sizes, ring_metal, rail, index):
+    # the middle of the lower side, so that the ring's current splits both ways round
+    side = sizes.ring - 2 * sizes.ring_metal_inset
+    middle = (ring_metal[0] + ring_metal[2] - side) // 2
+    box = (middle, ring_metal[1], middle + side, ring_metal[1] + side)
+    use = "power" if layout.kind == "pfet" else "ground"
+    layout.labels.append(Label(rail, METAL1, box, index, use))
 
 
 def loop(layout, layer, outline, inset, ring_width):
@@ -633,23 +642,7 @@ def ring_cell(name, kind, width, height, rail, ring=True):
     inner = (-half_x, -half_y, opening[0] - half_x, opening[1] - half_y)
     outline = (inner[0] - sizes.ring, inner[1] - sizes.ring, inner[2] + sizes.ring, inner[3] + sizes.ring)
 
-    loop(layout, METAL1, outline, sizes.ring_metal_inset, sizes.ring)
-    if ring:
-        loop(layout, layout.layers["tap"], outline, 0, sizes.ring)
-        loop(layout, LI, outline, sizes.ring_li_inset, sizes.ring)
-        strips(layout, layout.layers["tap_contact"], outline, sizes.ring_contact_inset,
-               sizes.contact, g("licon.2"))
-        strips(layout, MCON, outline, sizes.ring_mcon_inset, sizes.mcon, g("ct.2"))
-    layout.ring_outline, layout.ring_width = outline, sizes.ring
-
-    if layout.layers["well"]:
-        margin = tech.steps(tech.well_enclosure())
-        layout.add(layout.layers["well"], outline[0] - margin, outline[1] - margin,
-                   outline[2] + margin, outline[3] + margin)
-
-    side = sizes.ring - 2 * sizes.ring_metal_inset
-    x0, y0 = outline[0] + sizes.ring_metal_inset, outline[1] + sizes.ring_metal_inset
-    use = "power" if kind == "pfet" else "ground"
+    ring_metal = draw_ring(layout, sizes, outline, ring)
     layout.ports = [rail]
-    layout.labels.append(Label(rail, METAL1, (x0, y0, x0 + side, y0 + side), 1, use))
+    rail_label(layout, sizes, ring_metal, rail, 1)
     return layout

@@ -130,12 +130,11 @@ class Array:
         return self.layout().tcl(gds_path=gds_path, mag_dir=mag_dir)
 
     def characterise(self, run_dir, corner="tt", temp=27, vdd=3.3, vgs=2.0, vds=1.5,
-                     samples=0, seed=1):
-        results = []
-        for sample in range(max(samples, 1)):
-            deck = spice.render("array_bench.sp", array=self, fingers=self.fingers(),
-                                library=spice.model_library(), corner=corner, temp=temp,
-                                vdd=vdd, vgs=vgs, vds=vds, mismatch=samples > 0)
-            names = [f"i_{t.name.lower()}" for t in self.terminals.values()]
-            results.append(spice.run(deck, f"{run_dir}/sample{sample}", names, seed=seed + sample))
-        return results
+                     samples=0, seed=1, workers=1):
+        deck = spice.render("array_bench.sp", array=self, fingers=self.fingers(),
+                            library=spice.model_library(), corner=corner, temp=temp,
+                            vdd=vdd, vgs=vgs, vds=vds, mismatch=samples > 0)
+        names = [f"i_{t.name.lower()}" for t in self.terminals.values()]
+        jobs = [(deck, f"{run_dir}/sample{index}", names, seed + index)
+                for index in range(max(samples, 1))]
+        return spice.run_many(jobs, workers=workers)
