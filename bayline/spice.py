@@ -87,7 +87,9 @@ def run(deck, run_dir, figures, seed=1):
         shutil.rmtree(run_dir)
     run_dir.mkdir(parents=True)
     (run_dir / ".spiceinit").write_text(SPICEINIT)
-    (run_dir / "deck.sp").write_text(seeded(deck, seed))
+    # seed None leaves the deck to draw its own samples with setseed, which a
+    # fixed .option seed would undo at every reset
+    (run_dir / "deck.sp").write_text(deck if seed is None else seeded(deck, seed))
 
     # ngspice reads .spiceinit from the working folder and from HOME, so
     # HOME points at the run folder to keep a user's own file out

@@ -119,13 +119,15 @@ exists. The table keeps the cases that held.
      - The operating-point study holds a lower bound on gN1, chosen so that one
        compensation network meets 5 MHz and 55° at every corner, and the span
        top and VBIAS are chosen to keep it.
-     - benches/review/s1_ss_hot.sp and s1_ff_cold.sp, run in batch ngspice,
-       gave gm(P4)/gN1 = 2.51 at ss 130 °C (VIN 1.05 V, VBIAS 2.8 V) and 18.6
-       at ff −30 °C (VIN 1.35 V, VBIAS 2.45 V) with the output mirror's
-       5 µm by 5.5 µm fingers, where N1 is already saturated (vdsat 1.08 V).
-       The spread of 7.4 is far above the 2.5 that one
-       capacitor can absorb. The bound itself goes into the operating-point
-       study and the loop-gain bench, not built yet (``project:review:S1``).
+     - The review decks s1_ss_hot and s1_ff_cold (templates in
+       blocks/vi_converter/templates/review/, rendered into
+       build/benches/review/ by ``make benches`` and run by
+       tests/test_review_decks.py) gave gm(P4)/gN1 = 2.51 at ss 130 °C
+       (VIN 1.05 V, VBIAS 2.8 V) and 18.6 at ff −30 °C (VIN 1.35 V,
+       VBIAS 2.45 V) with the output mirror's 5 µm by 5.5 µm fingers, where
+       N1 is already saturated (vdsat 1.08 V). The spread of 7.4 is far above
+       the 2.5 that one capacitor can absorb. The bound itself goes into the
+       operating-point study (``project:review:S1``).
    * - S2
      - Only the output mirror is sampled for mismatch, yet the supply row has
        about 2 % of margin at ff −30 °C, where about 2.2 µA more Iout reaches
@@ -133,12 +135,12 @@ exists. The table keeps the cases that held.
      - The transfer and supply benches run on the whole converter with 30
        fixed-seed mismatch samples at ss 130 °C and both ff corners, and mean
        ± 3σ is held to the locked limits.
-     - benches/review/s2_ff_cold.sp, run in batch ngspice, drew 30 samples of
-       N1 against an equal diode that sets VBIAS at ff −30 °C and gave a 3σ
-       shift of 1.9 µA in I1 from these two devices alone (the claim's 17 mV
-       used the PMOS constant, the kit's NMOS constant is 8.2 mV·µm). The
-       IBIAS copy and the output mirror add to it, so the case stands. The
-       mismatch runs of the converter are not built yet
+     - The review deck s2_ff_cold, rendered and run in the same way, drew 30
+       samples of N1 against an equal diode that sets VBIAS at ff −30 °C and
+       gave a 3σ shift of 1.9 µA in I1 from these two devices alone (the
+       claim's 17 mV used the PMOS constant, the kit's NMOS constant is
+       8.2 mV·µm). The IBIAS copy and the output mirror add to it, so the case
+       stands. The mismatch runs of the converter are not built yet
        (``project:review:S2``).
    * - S3
      - The ring rule accepts a ring tied to its supply only in the labels.

@@ -37,6 +37,33 @@ def benches(out):
     for name in ("mirror", "mirror_pole"):
         text = environment.get_template(f"{name}.sp").render(currents=currents, drains=drains)
         write(out / "benches" / f"{name}.sp", text)
+    review(out)
+
+
+# review cases of the plan, rendered with the kit that PDK_ROOT names
+REVIEW_CASES = {
+    "s1_ss_hot": ("s1.sp", {"corner": "ss_hot", "process": "ss", "temp": 130, "vdd": 3.0,
+                            "vin": 1.05, "vbias": 2.8}),
+    "s1_ff_cold": ("s1.sp", {"corner": "ff_cold", "process": "ff", "temp": -30, "vdd": 3.6,
+                             "vin": 1.35, "vbias": 2.45}),
+    "s2_ff_cold": ("s2.sp", {"corner": "ff_cold", "process": "ff", "temp": -30,
+                             "vin": 1.35, "ibias": "129.54u"}),
+}
+
+
+def review_deck(name):
+    from bayline import spice
+
+    template, values = REVIEW_CASES[name]
+    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(str(HERE / "templates" / "review")),
+                                     undefined=jinja2.StrictUndefined, trim_blocks=True,
+                                     lstrip_blocks=True, keep_trailing_newline=True)
+    return environment.get_template(template).render(library=spice.model_library(), **values)
+
+
+def review(out):
+    for name in REVIEW_CASES:
+        write(out / "benches" / "review" / f"{name}.sp", review_deck(name))
 
 
 def layouts(out):

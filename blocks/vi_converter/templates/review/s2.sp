@@ -1,10 +1,10 @@
-* review case S2: spread of I1 from N1 against an equal VBIAS diode, ff -30 C
+* review case S2: spread of I1 from N1 against an equal VBIAS diode, {{ process }} {{ temp }} C
 * 30 mismatch samples, seeds 1 to 30, each drawn by setseed and reset
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ff_mm
-.temp -30
+.lib {{ library }} {{ process }}_mm
+.temp {{ temp }}
 
-vn1 dn 0 1.35
-ibias 0 vb 129.54u
+vn1 dn 0 {{ vin }}
+ibias 0 vb {{ ibias }}
 xdiode vb vb 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=3 l=3.5
 xn1 dn vb 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=3 l=3.5
 

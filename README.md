@@ -39,7 +39,7 @@ failing item is listed in signoff/pending, which `make test` prints.
 | `bayline/` | the library: `tech` (layout rules), `magic` (Tcl writer), `layout` (geometry), `spice` (templates and the ngspice runner), `primitives/` |
 | `bayline/templates/` | Jinja2 SPICE templates, a subcircuit and a bench for each primitive |
 | `blocks/vi_converter/` | `design.py` (records and operating point), `build.py` (netlists, benches and layouts into build/) |
-| `benches/` | sign-off decks, rendered from `blocks/vi_converter/templates/` and committed by `make views`, and the review decks in `benches/review/` |
+| `benches/` | sign-off decks, rendered from `blocks/vi_converter/templates/` and committed by `make views` |
 | `views/` | rendered netlists, committed, each naming its generator |
 | `signoff/` | configuration, the locked limits and the pending list |
 | `doc/` | primitives, the output mirror, design review table |
