@@ -2,11 +2,11 @@ PYTHON ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
 CONFIG := signoff/vi_converter.toml
 BUILD := build
 
-.PHONY: all build netlists benches layouts signoff wire-rc unit test pending views clean
+.PHONY: all build netlists benches layouts characterisation signoff wire-rc unit test pending views clean
 
 all: build signoff
 
-build: netlists benches layouts
+build: netlists benches layouts characterisation
 
 netlists:
 	$(PYTHON) -m blocks.vi_converter.build netlists --out $(BUILD)
@@ -17,6 +17,9 @@ benches:
 layouts:
 	$(PYTHON) -m blocks.vi_converter.build layouts --out $(BUILD)
 
+characterisation:
+	$(PYTHON) -m blocks.vi_converter.build characterisation --out $(BUILD)
+
 signoff:
 	signoff run $(CONFIG)
 
@@ -25,6 +28,17 @@ signoff:
 wire-rc:
 	signoff extract $(CONFIG) output_mirror
 	$(PYTHON) -m blocks.vi_converter.wire_rc
+
+# schematic studies, not part of make test
+SPAN ?= 1.05 1.25
+WORKERS ?= 4
+
+.PHONY: loop core
+loop:
+	$(PYTHON) -m blocks.vi_converter.loop --span $(SPAN) --out $(BUILD)/loop --workers $(WORKERS)
+
+core:
+	$(PYTHON) -m blocks.vi_converter.core --out $(BUILD)/core
 
 unit:
 	$(PYTHON) -m pytest -q
@@ -36,8 +50,9 @@ pending:
 test: unit build signoff wire-rc pending
 
 # refresh the committed copies of generated views after a change to a record
-views: netlists benches
+views: netlists benches characterisation
 	cp $(BUILD)/views/*.spice views/
+	cp $(BUILD)/views/*.csv views/
 	cp $(BUILD)/benches/*.sp benches/
 
 clean:

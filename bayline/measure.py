@@ -67,3 +67,213 @@ def pelgrom_sigma_pct(branches, avt_mv_um):
         sigma_vth = math.sqrt(2) * avt_mv_um * 1e-3 / math.sqrt(area)
         total += (weight * gm_id * sigma_vth) ** 2
     return 100.0 * math.sqrt(total)
+
+
+# frequency responses
+
+HALF_POWER_DB = -10 * math.log10(2)
+LEAST_POINTS = 2
+
+
+def checked_response(frequency, values):
+    """Checked frequency (Hz) and complex response of one sweep."""
+    try:
+        frequency = np.asarray(frequency, dtype=float)
+        values = np.asarray(values, dtype=complex)
+    except (TypeError, ValueError):
+        raise MeasureError("frequency and response must be numbers") from None
+    if frequency.ndim != 1 or values.ndim != 1:
+        raise MeasureError("frequency and response must be one-dimensional")
+    if len(frequency) != len(values):
+        raise MeasureError(f"{len(frequency)} frequencies against {len(values)} response values")
+    if len(frequency) < LEAST_POINTS:
+        raise MeasureError(f"a response needs at least {LEAST_POINTS} points, got {len(frequency)}")
+    if not np.all(np.isfinite(frequency)) or not np.all(np.isfinite(values)):
+        raise MeasureError("the response holds a value that is not finite")
+    if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
+        raise MeasureError("frequency must be positive and strictly increasing")
+    if np.any(values == 0):
+        raise MeasureError("a response of exactly zero has no level in dB")
+    return frequency, values
+
+
+def log_interpolate(frequency, index, fraction):
+    low, high = np.log(frequency[index]), np.log(frequency[index + 1])
+    return float(np.exp(low + fraction * (high - low)))
+
+
+def crossover(frequency, gain):
+    """Crossover (Hz) and phase margin (degrees) of a loop gain T.
+
+    T is the return ratio, positive at low frequency for negative feedback.
+    The crossover is the last downward crossing of |T| = 1, and the phase is
+    unwrapped from the first point.
+    """
+    frequency, gain = checked_response(frequency, gain)
+    level = np.log(np.abs(gain))
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    if abs(phase[0]) >= 90:
+        raise MeasureError(f"loop gain starts at {phase[0]:.1f} deg, so the feedback is not negative there")
+    falls = np.nonzero((level[:-1] >= 0) & (level[1:] < 0))[0]
+    if len(falls) == 0:
+        raise MeasureError("the loop gain never falls through 1")
+    if level[-1] >= 0:
+        raise MeasureError(f"the loop gain is {np.exp(level[-1]):.4g} at the last point, above 1")
+    index = falls[-1]
+    fraction = level[index] / (level[index] - level[index + 1])
+    margin = 180 + phase[index] + fraction * (phase[index + 1] - phase[index])
+    return log_interpolate(frequency, index, fraction), float(margin)
+
+
+def relative_db(values):
+    return 20 * np.log10(np.abs(values) / np.abs(values[0]))
+
+
+def f3db(frequency, transfer):
+    """Frequency (Hz) where |H| first falls 3 dB below its value at the first point."""
+    frequency, transfer = checked_response(frequency, transfer)
+    relative = relative_db(transfer)
+    below = np.nonzero(relative <= HALF_POWER_DB)[0]
+    if len(below) == 0:
+        raise MeasureError(f"the transfer falls by only {-relative.min():.2f} dB")
+    index = below[0] - 1
+    fraction = (relative[index] - HALF_POWER_DB) / (relative[index] - relative[index + 1])
+    return log_interpolate(frequency, index, fraction)
+
+
+def peaking_db(frequency, transfer):
+    """Largest rise of |H| above its value at the first point, in dB."""
+    frequency, transfer = checked_response(frequency, transfer)
+    return float(relative_db(transfer).max())
+
+
+# device sweeps
+
+SWEEP_LEAST_POINTS = 3
+EDGE = 1e-9
+
+
+def checked_sweep(bias, current, name="sweep"):
+    """Checked bias (V) and current (A) arrays of one sweep, bias strictly rising."""
+    try:
+        bias = np.asarray(bias, dtype=float)
+        current = np.asarray(current, dtype=float)
+    except (TypeError, ValueError):
+        raise MeasureError(f"{name}: bias and current must be numbers") from None
+    if bias.ndim != 1 or current.ndim != 1:
+        raise MeasureError(f"{name}: bias and current must be one-dimensional")
+    if len(bias) != len(current):
+        raise MeasureError(f"{name}: {len(bias)} bias points against {len(current)} currents")
+    if len(bias) < SWEEP_LEAST_POINTS:
+        raise MeasureError(f"{name}: needs at least {SWEEP_LEAST_POINTS} points, got {len(bias)}")
+    if not np.all(np.isfinite(bias)) or not np.all(np.isfinite(current)):
+        raise MeasureError(f"{name}: holds a value that is not finite")
+    if np.any(np.diff(bias) <= 0):
+        raise MeasureError(f"{name}: bias must rise strictly")
+    return bias, current
+
+
+def checked_ratio(w_over_l):
+    w_over_l = finite(w_over_l, "W/L")
+    if w_over_l <= 0:
+        raise MeasureError(f"W/L must be positive, not {w_over_l}")
+    return w_over_l
+
+
+def constant_current_threshold(vgs, current, w_over_l, unit_current=0.1e-6):
+    """Gate voltage at which the drain current first reaches unit_current x W/L.
+
+    The current is interpolated on a log scale between the two points around
+    the crossing, because below threshold it rises exponentially.
+    """
+    vgs, current = checked_sweep(vgs, current, "threshold sweep")
+    target = checked_ratio(w_over_l) * finite(unit_current, "unit current")
+    if target <= 0:
+        raise MeasureError(f"unit current must be positive, not {unit_current}")
+    if np.any(current <= 0):
+        raise MeasureError("threshold sweep: currents must be positive")
+    reached = np.nonzero(current >= target)[0]
+    if len(reached) == 0:
+        raise MeasureError(f"the current never reaches {target:.4g} A (largest {current.max():.4g} A)")
+    index = reached[0]
+    if index == 0:
+        raise MeasureError(f"the current is already {current[0]:.4g} A at the first point, "
+                           f"above {target:.4g} A")
+    low, high = np.log(current[index - 1]), np.log(current[index])
+    fraction = (np.log(target) - low) / (high - low)
+    return float(vgs[index - 1] + fraction * (vgs[index] - vgs[index - 1]))
+
+
+def square_law_fit(vgs, current, w_over_l, window):
+    """k (A/V^2) and Vth (V) from a straight line through sqrt(Id) against Vgs.
+
+    Id = (k/2)(W/L)(Vgs - Vth)^2 in saturation, fitted by least squares over
+    the points of the sweep that lie inside the gate window (low, high).
+    """
+    vgs, current = checked_sweep(vgs, current, "saturation sweep")
+    w_over_l = checked_ratio(w_over_l)
+    try:
+        low, high = (finite(value, "window edge") for value in window)
+    except (TypeError, ValueError):
+        raise MeasureError(f"the window must be two gate voltages, not {window!r}") from None
+    if not low < high:
+        raise MeasureError(f"window bottom {low} V must lie below its top {high} V")
+    if low < vgs[0] - EDGE or high > vgs[-1] + EDGE:
+        raise MeasureError(f"window {low} V to {high} V lies outside the sweep "
+                           f"({vgs[0]} V to {vgs[-1]} V)")
+    inside = (vgs >= low - EDGE) & (vgs <= high + EDGE)
+    if inside.sum() < SWEEP_LEAST_POINTS:
+        raise MeasureError(f"window {low} V to {high} V holds {inside.sum()} points, "
+                           f"fewer than {SWEEP_LEAST_POINTS}")
+    if np.any(current[inside] <= 0):
+        raise MeasureError("saturation sweep: currents in the window must be positive")
+    slope, intercept = np.polyfit(vgs[inside], np.sqrt(current[inside]), 1)
+    if slope <= 0:
+        raise MeasureError("sqrt(Id) does not rise with Vgs in the window")
+    return {"k": float(2 * slope**2 / w_over_l), "vth": float(-intercept / slope)}
+
+
+def drain_conductances(vds, current):
+    return np.gradient(current, vds, edge_order=2)
+
+
+def saturation_voltage(vds, current, fraction=0.1):
+    """Drain voltage at which gds first falls to fraction x its value at Vds = 0."""
+    vds, current = checked_sweep(vds, current, "output sweep")
+    fraction = finite(fraction, "fraction")
+    if not 0 < fraction < 1:
+        raise MeasureError(f"fraction must lie between 0 and 1, not {fraction}")
+    if abs(vds[0]) > EDGE:
+        raise MeasureError(f"output sweep must start at 0 V, not {vds[0]} V")
+    conductance = drain_conductances(vds, current)
+    if conductance[0] <= 0:
+        raise MeasureError(f"gds at 0 V is {conductance[0]:.4g} S, not positive")
+    relative = conductance / conductance[0]
+    below = np.nonzero(relative <= fraction)[0]
+    if len(below) == 0:
+        raise MeasureError(f"gds falls only to {relative.min():.4g} of its value at 0 V, "
+                           f"not to {fraction}")
+    index = below[0]
+    step = (relative[index - 1] - fraction) / (relative[index - 1] - relative[index])
+    return float(vds[index - 1] + step * (vds[index] - vds[index - 1]))
+
+
+def drain_conductance(vds, current, at):
+    """gds (S) at the drain voltage at, from the slope of the output sweep."""
+    vds, current = checked_sweep(vds, current, "output sweep")
+    at = finite(at, "drain voltage")
+    if not vds[0] - EDGE <= at <= vds[-1] + EDGE:
+        raise MeasureError(f"drain voltage {at} V lies outside the sweep ({vds[0]} V to {vds[-1]} V)")
+    return float(np.interp(at, vds, drain_conductances(vds, current)))
+
+
+def line_error_pct(bias, current):
+    """Largest relative distance (%) of a current from its least-squares line
+    against the bias, and the line's slope and intercept."""
+    bias, current = checked_sweep(bias, current, "transfer sweep")
+    slope, intercept = np.polyfit(bias, current, 1)
+    line = slope * bias + intercept
+    if np.any(line <= 0):
+        raise MeasureError("the fitted line is not positive over the sweep")
+    error = 100 * np.max(np.abs(current / line - 1))
+    return {"error_pct": float(error), "slope": float(slope), "intercept": float(intercept)}

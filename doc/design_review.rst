@@ -204,3 +204,133 @@ plan in an independent review, with ngspice runs at the worst corner.
      - minor
      - The record is refused in both cases before anything is drawn.
      - tests/test_records.py.
+
+Review of the revised amplifier plan
+------------------------------------
+
+The amplifier was rewritten for S1 and reviewed once more with a loop model
+of kit devices and an ideal first stage. The loop figures below come from
+``make loop SPAN="1.05 1.25"``, which runs blocks/vi_converter/loop.py with
+the real first stage and the starting sizes of blocks/vi_converter/design.py
+(N1 and N2 1.81/3.5, P1/P2 2/1, N3/N4 1/1, a tail of one ninth of IBIAS,
+N5 20/1, a 1/1 nulling NMOS with its gate at VDD, a 0.65 pF MIM capacitor
+and VBIAS at 2.45 V, 2.6 V and 2.8 V for −30 °C, 27 °C and 130 °C).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - A Miller capacitor across N5 splits the G1 pole, but the crossover
+       still holds gm4/gN1. A capacitor sized for 8 MHz at ss 130 °C left the
+       fast corner (ff −30 °C, span top, VBIAS 2.45 V) near 57 MHz with −30°
+       of margin.
+     - serious
+     - The 8 MHz floor was dropped, and a nulling device in series with the
+       Miller capacitor adds a zero near the fast corners' crossover.
+     - The loop bench with double injection at N1's drain, at seven corners
+       and three span points. Its least margin was 63.7° (ff −30 °C, span
+       top), with crossovers from 4.48 MHz to 52.7 MHz.
+       tests/test_loop_bench.py holds the crossover at ss 130 °C, span bottom,
+       to the formula under Amplifier (4 % apart) and to the ideal-first-stage
+       model with the same gm1 (2 % apart). The −30 °C span-top run made
+       before VBIAS is fixed belongs to the operating-point study
+       (``project:review:T1``).
+   * - T2
+     - A MOS capacitor from G1 to X sits in depletion, because G1 − X runs
+       from −0.31 V to +0.37 V over the corners.
+     - serious
+     - The Miller capacitor is a MIM capacitor, a fifth primitive drawn over
+       the output mirror.
+     - A C–V run of the drawn capacitor at each corner's bias, with the
+       capacitor primitive (``project:review:T2``). The loop bench already
+       uses the kit's MIM model.
+   * - T3
+     - Tying N2's gate to N1's drain cost about 9° and kept the lag through
+       the P6 to P7 pole.
+     - serious
+     - N2's gate stays at VIN.
+     - The loop bench has N2's gate at VIN. The linearity bench is not
+       written yet (``project:review:T3``).
+   * - T4
+     - The dynamic-linearity table used a gN1 and Iout that no kit operating
+       point gives, so the 8 MHz floor was wrong.
+     - serious
+     - The floor is set by the bandwidth row and by the linearity bench at
+       the loop's real margin.
+     - The linearity bench at ss 130 °C with two values of the Miller
+       capacitor (``project:review:T4``).
+   * - T5
+     - An isolated p-well with a body bias fails a ring rule that wants every
+       p-tap ring on VSS.
+     - serious
+     - Each cell declares its body net, and the rule traces the ring to it.
+     - A ring-rule case with an isolated well tied to a declared bias pin
+       (``project:review:T5``).
+   * - T6
+     - The mismatch supply row leaves 5.4 µA against a 3σ of about 4.75 µA,
+       so a good design fails on about 15 % of seeds.
+     - minor
+     - The design target is mean + 3.7σ.
+     - ``spec:supply_current_mismatch`` on the converter
+       (``project:review:T6``).
+   * - T7
+     - The area budget's 0.87 pF did not match the capacitor that the
+       crossover implies.
+     - minor
+     - The area budget places the MIM capacitor over the output mirror.
+     - ``spec:area`` on the converter's layout (``project:review:T7``).
+
+Review of the nulling device
+----------------------------
+
+The nulling device was worked through once more with a real first stage.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - With an ideal first stage, the 5 MHz row and 55° at ss −30 °C allow gm1
+       to move only 1.13 times, while a real pair at a fixed tail moves 1.26
+       to 1.55 times over temperature.
+     - serious
+     - The span top moves to 1.25 V, and the tail's bias is chosen to hold
+       gm1 over temperature.
+     - The loop bench with the real first stage. With the 1.25 V span top
+       and a fixed tail, gm1 moved 1.45 times (6.64 µS at ss 130 °C to
+       9.65 µS at ff −30 °C), and the least margin was 63.7° (ff −30 °C, span
+       top) and the least closed-loop bandwidth 5.51 MHz (ss 130 °C, span
+       bottom). The tail's bias is chosen in the operating-point study
+       (``project:review:U1``).
+   * - U2
+     - The N3/N4 mirror pole takes margin that the ideal model did not count,
+       and a large P2 on N1's drain costs far more.
+     - serious
+     - N3/N4 and P2 are kept small, and the loop model carries the real first
+       stage.
+     - The loop bench carries P1/P2, N3/N4 and the tail as kit devices, and
+       gave the margins above with N3/N4 at 1/1 and P1/P2 at 2/1.
+   * - U3
+     - A triode MOS cannot hold 7 kΩ to 12 kΩ. A 1/1 NMOS with its gate at VDD
+       spans 4.66 kΩ to 15.4 kΩ.
+     - serious
+     - The device is sized in the loop model as a MOS.
+     - The loop bench draws the 1/1 NMOS, which measured 4.36 kΩ (ff −30 °C)
+       to 12.9 kΩ (ss 130 °C) at the loop's own bias, with the margins above.
+   * - U4
+     - ss −30 °C at 3.6 V lies inside the supply range but outside the seven
+       locked corners.
+     - minor
+     - It is one of the crossings, run outside CI.
+     - doc/crossings.rst (``project:review:U4``).

@@ -1,5 +1,6 @@
 import math
 
+import numpy as np
 import pytest
 
 from bayline import measure
@@ -64,3 +65,44 @@ def test_pelgrom_weights_add_in_quadrature():
 def test_pelgrom_rejects_bad_branch(branch):
     with pytest.raises(measure.MeasureError):
         measure.pelgrom_sigma_pct([branch], 12)
+
+
+def test_line_error_of_a_known_parabola():
+    # 1 + v + 0.01 v^2 at 0, 0.5 and 1: the line is 0.999167 + 1.01 v, and the
+    # middle point lies 0.01/6 below it, 0.1108 % of 1.504167
+    bias = np.array([0.0, 0.5, 1.0])
+    fit = measure.line_error_pct(bias, 1 + bias + 0.01 * bias**2)
+    assert fit["slope"] == pytest.approx(1.01)
+    assert fit["intercept"] == pytest.approx(1 - 0.01 / 12)
+    assert fit["error_pct"] == pytest.approx(0.11080, rel=1e-4)
+
+
+def test_line_error_of_a_straight_line_is_zero():
+    bias = np.linspace(1.05, 1.25, 41)
+    assert measure.line_error_pct(bias, 20e-6 + 40e-6 * bias)["error_pct"] == pytest.approx(0, abs=1e-9)
+
+
+@pytest.mark.parametrize("bumps, expected", [
+    ((0.03, -0.01), 0.022 / 1.008),
+    ((-0.01, 0.03), 0.022 / 1.008),
+    ((-0.03, 0.01), 0.022 / 0.992),
+])
+def test_line_error_picks_the_largest_distance(bumps, expected):
+    # a flat current with bumps at 0.25 and 0.75: the line is 1.004 -/+ 0.016 (v - 0.5),
+    # and the larger bump stands 0.022 from it
+    bias = np.linspace(0, 1, 5)
+    current = np.ones(5)
+    current[1], current[3] = 1 + bumps[0], 1 + bumps[1]
+    assert measure.line_error_pct(bias, current)["error_pct"] == pytest.approx(100 * expected, rel=1e-6)
+
+
+@pytest.mark.parametrize("bias, current", [
+    ([1.0, 1.1], [1.0, 2.0]),
+    ([1.0, 1.1, 1.2], [1.0, math.nan, 2.0]),
+    ([1.0, 1.2, 1.1], [1.0, 1.5, 2.0]),
+    ([1.0, 1.1, 1.2], [1.0, 1.5]),
+    ([1.0, 1.1, 1.2], [-1.0, -1.5, -2.0]),
+])
+def test_line_error_rejects_bad_sweeps(bias, current):
+    with pytest.raises(measure.MeasureError):
+        measure.line_error_pct(bias, current)

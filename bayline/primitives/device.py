@@ -1,4 +1,7 @@
 from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
 
 from bayline import spice, tech
 
@@ -9,6 +12,11 @@ MODELS = {
     "pfet_g5v0d10v5": {"polarity": "p", "w": (0.42, 100.0), "l": (0.5, 20.2)},
     "nfet_g5v0d10v5": {"polarity": "n", "w": (0.42, 100.0), "l": (0.5, 20.2)},
 }
+
+# point figures of the sweep bench and the files its wrdata lines write
+SWEEP_FIGURES = ["id", "gm", "gds", "vth", "vdsat"]
+SWEEPS = {"saturation": "vgs", "linear": "vgs", "output": "vds"}
+
 
 class RecordError(ValueError):
     pass
@@ -71,3 +79,35 @@ class Device:
                             library=spice.model_library(), corner=corner, temp=temp,
                             vgs=vgs, vds=vds)
         return spice.run(deck, run_dir, ["id", "gm", "gds", "vth", "vdsat", "gm_id"], seed=seed)
+
+    def sweep_deck(self, corner="tt", temp=27, vgs=2.0, vds=1.5, saturation=2.0, linear=0.1,
+                   stop=3.3, step=0.002):
+        """Deck of the sweep bench. Voltages are magnitudes, for either polarity."""
+        return spice.render("device_sweep.sp", device=self, cell=self.spice(),
+                            library=spice.model_library(), corner=corner, temp=temp,
+                            vgs=vgs, vds=vds, vds_saturation=saturation, vds_linear=linear,
+                            vgs_stop=stop, vds_stop=stop, step=step)
+
+    def sweep(self, run_dir, corner="tt", temp=27, seed=1, **bias):
+        """Id against Vgs in saturation and at small Vds, Id against Vds, and the model's
+        figures at the bias point (vgs, vds)."""
+        point = spice.run(self.sweep_deck(corner, temp, **bias), run_dir, SWEEP_FIGURES, seed=seed)
+        return read_sweeps(run_dir, point)
+
+
+def read_sweeps(run_dir, point):
+    """Sweeps written by the sweep bench into run_dir, as (bias, current) arrays."""
+    result = {"point": dict(point)}
+    for name, bias in SWEEPS.items():
+        path = Path(run_dir) / f"{name}.txt"
+        try:
+            header = path.read_text().split("\n", 1)[0].split()
+            table = np.loadtxt(path, skiprows=1, ndmin=2)
+        except (OSError, ValueError) as problem:
+            raise spice.SpiceError(f"sweep {name} is missing or garbled in {run_dir}: {problem}") from None
+        # wrdata writes the sweep scale ahead of the named vectors
+        if header[1:] != [bias, "id"] or table.shape[1] != 3:
+            raise spice.SpiceError(f"sweep {name} in {run_dir} has columns {header}, "
+                                   f"not the scale, {bias} and id")
+        result[name] = (table[:, 1], table[:, 2])
+    return result

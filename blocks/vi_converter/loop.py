@@ -1,0 +1,203 @@
+import argparse
+import math
+import os
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import jinja2
+import numpy as np
+
+from bayline import measure, spice
+from blocks.vi_converter import design
+
+STUDY = Path(__file__).parent / "templates" / "study"
+
+FORMS = ("open", "closed")
+OPEN_FIGURES = ["gm1", "gm3", "gm4", "gm5", "gn1", "nulling_ohm", "miller", "i1", "vin_v", "vbias_v"]
+CLOSED_FIGURES = ["iout"]
+DATA = {"open": ("loop_gain.data", "t_real", "t_imag"), "closed": ("transfer.data", "h_real", "h_imag")}
+
+# the closed sweep stops at 1 GHz, because gate feedthrough from the ideal VIN
+# source rises above the DC transfer near 5 GHz and would read as peaking
+SWEEP = {"open": {"points": 50, "start": 10, "stop": 1e10},
+         "closed": {"points": 50, "start": 10, "stop": 1e9}}
+MOST_WORKERS = os.cpu_count() or 1
+
+
+class LoopError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Cell:
+    name: str
+    ports: tuple
+    text: str
+    members: dict
+
+
+def array_cell(array):
+    members = {}
+    for finger in array.fingers():
+        if finger.letter != "D":
+            name = array.terminals[finger.letter].name
+            members.setdefault(name, []).append((finger.name, array.device.subcircuit))
+    return Cell(array.name, tuple(array.ports), array.spice(), members)
+
+
+def device_cell(name, member, device):
+    return Cell(name, ("d", "g", "s", "b"), device.spice(name), {member: [("1", device.subcircuit)]})
+
+
+def cells():
+    core, pair, load, tail = design.core_array(), design.input_pair(), design.load_mirror(), design.tail_mirror()
+    return {
+        "core": array_cell(core),
+        "pair": array_cell(pair),
+        "load": array_cell(load),
+        "tail": array_cell(tail),
+        "output": array_cell(design.output_mirror()),
+        "driver": device_cell("driver", "N5", design.DRIVER_UNIT),
+        "nulling": device_cell("nulling", "NULLING", design.NULLING_UNIT),
+    }
+
+
+def environment(*folders):
+    loader = jinja2.FileSystemLoader([str(STUDY), *map(str, folders)])
+    env = jinja2.Environment(loader=loader, undefined=jinja2.StrictUndefined,
+                             trim_blocks=True, lstrip_blocks=True, keep_trailing_newline=True)
+    env.filters["number"] = spice.number
+    return env
+
+
+def deck(form, corner, vin, span, parts=None):
+    if form not in FORMS:
+        raise LoopError(f"unknown form {form!r}: expected one of {', '.join(FORMS)}")
+    width, length = design.MILLER_PLATE
+    return environment().get_template("loop.sp").render(
+        form=form, corner=corner, vin=vin, vbias=design.vbias(corner["temp"]), ibias=design.IBIAS,
+        iout_v=design.span_points(span)["middle"], library=spice.model_library(),
+        cells=parts or cells(), miller={"w": width, "l": length}, **SWEEP[form])
+
+
+def read_data(path, names):
+    """Frequency and complex values from a wrdata file with vector names."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise LoopError(f"cannot read {path}: {error}") from None
+    if not lines:
+        raise LoopError(f"{path} is empty")
+    header = lines[0].split()
+    if header != ["frequency", *names]:
+        raise LoopError(f"{path} has columns {header}, expected frequency {' '.join(names)}")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise LoopError(f"{path} line {number} is garbled: {line!r}") from None
+        if len(values) != 3:
+            raise LoopError(f"{path} line {number} has {len(values)} columns, expected 3")
+        rows.append(values)
+    if not rows:
+        raise LoopError(f"{path} holds no data")
+    table = np.array(rows)
+    return table[:, 0], table[:, 1] + 1j * table[:, 2]
+
+
+def formula_crossover(figures):
+    """(gm1 / 2 pi Cc) x gm5 / (gm3 + gm5) x gm4 / gN1 in Hz."""
+    try:
+        gm1, gm3, gm4, gm5, gn1, miller = (measure.finite(figures[name], name)
+                                           for name in ("gm1", "gm3", "gm4", "gm5", "gn1", "miller"))
+    except KeyError as missing:
+        raise LoopError(f"operating point lacks {missing}") from None
+    if min(gm1, gm3, gm4, gm5, gn1, miller) <= 0:
+        raise LoopError(f"operating-point figures must be positive: {figures}")
+    return gm1 / (2 * math.pi * miller) * gm5 / (gm3 + gm5) * gm4 / gn1
+
+
+def cases(span, corners=None, labels=None):
+    points = design.span_points(span)
+    unknown = set(labels or []) - set(points)
+    if unknown:
+        raise LoopError(f"unknown span points {sorted(unknown)}: expected {', '.join(points)}")
+    return [(corner, label, vin) for corner in (corners or design.corners()) for label, vin in points.items()
+            if labels is None or label in labels]
+
+
+def folder(out, corner, label, form):
+    return Path(out) / corner["name"] / label / form
+
+
+def simulate(span, out, workers=MOST_WORKERS, corners=None, labels=None):
+    if not 1 <= workers <= MOST_WORKERS:
+        raise LoopError(f"workers must lie in 1 to {MOST_WORKERS}, not {workers}")
+    parts = cells()
+    chosen = cases(span, corners, labels)
+    jobs = []
+    for corner, label, vin in chosen:
+        for form, names in (("open", OPEN_FIGURES), ("closed", CLOSED_FIGURES)):
+            jobs.append((deck(form, corner, vin, span, parts), folder(out, corner, label, form), names, 1))
+    results = spice.run_many(jobs, workers=workers)
+
+    rows = []
+    for index, (corner, label, vin) in enumerate(chosen):
+        figures, closed = results[2 * index], results[2 * index + 1]
+        frequency, gain = read_data(folder(out, corner, label, "open") / DATA["open"][0], DATA["open"][1:])
+        crossover, margin = measure.crossover(frequency, gain)
+        frequency, transfer = read_data(folder(out, corner, label, "closed") / DATA["closed"][0],
+                                        DATA["closed"][1:])
+        rows.append({"corner": corner["name"], "point": label, "vin": vin, "crossover_hz": crossover,
+                     "margin_deg": margin, "f3db_hz": measure.f3db(frequency, transfer),
+                     "peaking_db": measure.peaking_db(frequency, transfer), "iout": closed["iout"], **figures})
+    return rows
+
+
+def least(rows, key):
+    if not rows:
+        raise LoopError(f"no cases to pick the least {key} from")
+    values = []
+    for row in rows:
+        try:
+            values.append(measure.finite(row[key], key))
+        except KeyError:
+            raise LoopError(f"case {row.get('corner')} {row.get('point')} lacks {key}") from None
+    return rows[int(np.argmin(values))]
+
+
+def table(rows):
+    lines = [f"{'corner':<8} {'point':<7} {'fc MHz':>7} {'margin':>7} {'f3db MHz':>9} {'peak dB':>8}"
+             f" {'Iout uA':>8} {'gm1 uS':>7} {'gN1 uS':>7}"]
+    for row in rows:
+        lines.append(f"{row['corner']:<8} {row['point']:<7} {row['crossover_hz'] / 1e6:7.2f} {row['margin_deg']:7.1f}"
+                     f" {row['f3db_hz'] / 1e6:9.2f} {row['peaking_db']:8.2f} {row['iout'] * 1e6:8.1f}"
+                     f" {row['gm1'] * 1e6:7.2f} {row['gn1'] * 1e6:7.2f}")
+    worst = least(rows, "margin_deg")
+    lines.append(f"least phase margin {worst['margin_deg']:.1f} deg at {worst['corner']} {worst['point']}")
+    worst = least(rows, "f3db_hz")
+    lines.append(f"least closed-loop bandwidth {worst['f3db_hz'] / 1e6:.2f} MHz at {worst['corner']} {worst['point']}")
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m blocks.vi_converter.loop")
+    parser.add_argument("--span", type=float, nargs=2, required=True, metavar=("BOTTOM", "TOP"))
+    parser.add_argument("--out", default="build/loop")
+    parser.add_argument("--workers", type=int, default=MOST_WORKERS)
+    args = parser.parse_args(argv)
+    try:
+        rows = simulate(tuple(args.span), args.out, workers=args.workers)
+        print(table(rows))
+    except (ValueError, OSError, LoopError, spice.SpiceError) as error:
+        print(f"loop study could not run: {error}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
