@@ -236,11 +236,11 @@ and VBIAS at 2.45 V, 2.6 V and 2.8 V for −30 °C, 27 °C and 130 °C).
      - The loop bench with double injection at N1's drain, at seven corners
        and three span points. Its least margin was 63.7° (ff −30 °C, span
        top), with crossovers from 4.48 MHz to 52.7 MHz.
-       tests/test_loop_bench.py holds the crossover at ss 130 °C, span bottom,
-       to the formula under Amplifier (4 % apart) and to the ideal-first-stage
-       model with the same gm1 (2 % apart). The −30 °C span-top run made
-       before VBIAS is fixed belongs to the operating-point study
-       (``project:review:T1``).
+       tests/test_loop_bench.py holds the crossover of 4.48 MHz at ss 130 °C,
+       span bottom, to the formula under Amplifier (4.65 MHz) and to the
+       ideal-first-stage model with the same gm1 (4.66 MHz). The −30 °C
+       span-top run made before VBIAS is fixed belongs to the operating-point
+       study (``project:review:T1``).
    * - T2
      - A MOS capacitor from G1 to X sits in depletion, because G1 − X runs
        from −0.31 V to +0.37 V over the corners.

@@ -36,6 +36,10 @@ One finger of a kit device.
 The length range is the span of the kit's model bins. ``characterise()``
 biases the finger at ``vgs`` and ``vds`` (magnitudes, source and body at the
 rail) and returns ``id``, ``gm``, ``gds``, ``vth``, ``vdsat`` and ``gm_id``.
+``sweep()`` runs the sweep bench at one corner and returns the saturation,
+linear and output sweeps with the model's figures at the bias point, from
+which ``bayline.measure`` extracts k, Vth, vdsat and gds (see Device
+characterisation and the loop bench).
 
 Array
 -----

@@ -69,6 +69,6 @@ def test_crossover_against_loop_model(bench):
     # 14.7 fF on N1's drain and 55 fF on G1, so it lacks the N3/N4 mirror
     # pole and the pair's own gate and drain capacitance; above the first
     # stage pole both crossovers are set by gm1 / Cc and should agree closely
-    # (measured 2 % apart)
+    # (measured 4 % apart)
     row, _, _ = bench
     assert row["crossover_hz"] == pytest.approx(loop_model()["crossover_hz"], rel=0.15)
