@@ -5,6 +5,7 @@ import subprocess
 from pathlib import Path
 
 import jinja2
+import numpy as np
 
 from bayline import tech
 
@@ -31,8 +32,10 @@ def number(value):
     return f"{value:.6g}"
 
 
-def environment():
-    env = jinja2.Environment(loader=jinja2.FileSystemLoader(str(TEMPLATES)),
+def environment(*folders):
+    """Templates of the library, or of the given folders, searched in order."""
+    searched = [str(folder) for folder in folders] or [str(TEMPLATES)]
+    env = jinja2.Environment(loader=jinja2.FileSystemLoader(searched),
                              undefined=jinja2.StrictUndefined,
                              trim_blocks=True, lstrip_blocks=True,
                              keep_trailing_newline=True)
@@ -64,6 +67,36 @@ def parse_figures(text, names):
     if missing:
         raise SpiceError("figures missing from the ngspice output: " + ", ".join(missing))
     return found
+
+
+def read_data(path, names):
+    """Columns of a wrdata file written with wr_vecnames and wr_singlescale.
+
+    Returns the sweep scale and a dict of the named columns, as arrays.
+    """
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise SpiceError(f"cannot read {path}: {error}") from None
+    if not lines:
+        raise SpiceError(f"{path} is empty")
+    header = lines[0].split()
+    if header[1:] != list(names):
+        raise SpiceError(f"{path} has columns {header}, expected the scale and {' '.join(names)}")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        try:
+            values = [float(field) for field in line.split()]
+        except ValueError:
+            raise SpiceError(f"{path} line {number} is garbled: {line!r}") from None
+        if len(values) != len(header):
+            raise SpiceError(f"{path} line {number} has {len(values)} columns, expected {len(header)}")
+        rows.append(values)
+    if not rows:
+        raise SpiceError(f"{path} holds no data")
+    table = np.array(rows)
+    return table[:, 0], {name: table[:, column] for column, name in enumerate(names, 1)}
 
 
 def check_log(text):

@@ -146,7 +146,7 @@ def test_least_points_pass(figure):
 # double injection
 
 def injection_case(tmp_path, gain):
-    text = loop.environment(CASES).get_template("double_injection.sp").render(
+    text = spice.environment(CASES, loop.STUDY).get_template("double_injection.sp").render(
         load_ohm=10e3, load_farad=1e-12, gain=gain, drive_ohm=10e3)
     spice.run(text, tmp_path, [])
     return loop.read_data(tmp_path / "loop_gain.data", ["t_real", "t_imag"])
@@ -190,12 +190,12 @@ def test_read_data(tmp_path):
 def test_garbled_data_fails(tmp_path, text):
     path = tmp_path / "gain.data"
     path.write_text(text)
-    with pytest.raises(loop.LoopError):
+    with pytest.raises(spice.SpiceError):
         loop.read_data(path, ["t_real", "t_imag"])
 
 
 def test_missing_data_fails(tmp_path):
-    with pytest.raises(loop.LoopError, match="cannot read"):
+    with pytest.raises(spice.SpiceError, match="cannot read"):
         loop.read_data(tmp_path / "absent.data", ["t_real", "t_imag"])
 
 

@@ -1,8 +1,6 @@
 from dataclasses import dataclass
 from pathlib import Path
 
-import numpy as np
-
 from bayline import spice, tech
 
 KIT = "sky130"
@@ -99,15 +97,6 @@ def read_sweeps(run_dir, point):
     """Sweeps written by the sweep bench into run_dir, as (bias, current) arrays."""
     result = {"point": dict(point)}
     for name, bias in SWEEPS.items():
-        path = Path(run_dir) / f"{name}.txt"
-        try:
-            header = path.read_text().split("\n", 1)[0].split()
-            table = np.loadtxt(path, skiprows=1, ndmin=2)
-        except (OSError, ValueError) as problem:
-            raise spice.SpiceError(f"sweep {name} is missing or garbled in {run_dir}: {problem}") from None
-        # wrdata writes the sweep scale ahead of the named vectors
-        if header[1:] != [bias, "id"] or table.shape[1] != 3:
-            raise spice.SpiceError(f"sweep {name} in {run_dir} has columns {header}, "
-                                   f"not the scale, {bias} and id")
-        result[name] = (table[:, 1], table[:, 2])
+        _, columns = spice.read_data(Path(run_dir) / f"{name}.txt", [bias, "id"])
+        result[name] = (columns[bias], columns["id"])
     return result

@@ -59,13 +59,9 @@ REVIEW_CASES = {
 
 
 def review_deck(name):
-    from bayline import spice
-
     template, values = REVIEW_CASES[name]
-    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(str(HERE / "templates" / "review")),
-                                     undefined=jinja2.StrictUndefined, trim_blocks=True,
-                                     lstrip_blocks=True, keep_trailing_newline=True)
-    return environment.get_template(template).render(library=spice.model_library(), **values)
+    return spice.environment(HERE / "templates" / "review").get_template(template).render(
+        library=spice.model_library(), **values)
 
 
 def review(out):

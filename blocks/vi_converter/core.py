@@ -2,9 +2,6 @@ import argparse
 import sys
 from pathlib import Path
 
-import jinja2
-import numpy as np
-
 from bayline import measure, spice
 from blocks.vi_converter import design
 
@@ -16,10 +13,7 @@ def core_deck(corner, step=0.005):
     """The core bench at a corner name, N1 and N2 drawn as design.core_array()."""
     record = design.corner_named(corner)
     array = design.core_array()
-    loader = jinja2.FileSystemLoader(str(HERE / "templates" / "characterise"))
-    environment = jinja2.Environment(loader=loader, undefined=jinja2.StrictUndefined,
-                                     keep_trailing_newline=True)
-    return environment.get_template("core.sp").render(
+    return spice.environment(HERE / "templates" / "characterise").get_template("core.sp").render(
         library=spice.model_library(), corner=record["process"], temp=record["temp"],
         core=array.spice(), name=array.name, nodes=[NODES[port] for port in array.ports],
         span=design.SPAN, vbias=design.vbias(record["temp"]), drain=design.N2_DRAIN, step=step)
@@ -27,16 +21,7 @@ def core_deck(corner, step=0.005):
 
 def read_core(run_dir):
     """VIN, I1, I2 and Iout of the core bench, as arrays."""
-    path = Path(run_dir) / "core.txt"
-    try:
-        header = path.read_text().split("\n", 1)[0].split()
-        table = np.loadtxt(path, skiprows=1, ndmin=2)
-    except (OSError, ValueError) as problem:
-        raise spice.SpiceError(f"core sweep is missing or garbled in {run_dir}: {problem}") from None
-    if header[1:] != ["vin", "i1", "i2", "iout"] or table.shape[1] != 5:
-        raise spice.SpiceError(f"core sweep in {run_dir} has columns {header}")
-    return {name: table[:, column] for column, name in enumerate(["vin", "i1", "i2", "iout"], 1)}
-
+    return spice.read_data(Path(run_dir) / "core.txt", ["vin", "i1", "i2", "iout"])[1]
 
 
 def compare(corner, run_dir):

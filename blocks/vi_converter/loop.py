@@ -5,7 +5,6 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-import jinja2
 import numpy as np
 
 from bayline import measure, spice
@@ -63,50 +62,21 @@ def cells():
     }
 
 
-def environment(*folders):
-    loader = jinja2.FileSystemLoader([str(STUDY), *map(str, folders)])
-    env = jinja2.Environment(loader=loader, undefined=jinja2.StrictUndefined,
-                             trim_blocks=True, lstrip_blocks=True, keep_trailing_newline=True)
-    env.filters["number"] = spice.number
-    return env
-
-
 def deck(form, corner, vin, span, parts=None):
     if form not in FORMS:
         raise LoopError(f"unknown form {form!r}: expected one of {', '.join(FORMS)}")
     width, length = design.MILLER_PLATE
-    return environment().get_template("loop.sp").render(
+    return spice.environment(STUDY).get_template("loop.sp").render(
         form=form, corner=corner, vin=vin, vbias=design.vbias(corner["temp"]), ibias=design.IBIAS,
         iout_v=design.span_points(span)["middle"], library=spice.model_library(),
         cells=parts or cells(), miller={"w": width, "l": length}, **SWEEP[form])
 
 
 def read_data(path, names):
-    """Frequency and complex values from a wrdata file with vector names."""
-    path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise LoopError(f"cannot read {path}: {error}") from None
-    if not lines:
-        raise LoopError(f"{path} is empty")
-    header = lines[0].split()
-    if header != ["frequency", *names]:
-        raise LoopError(f"{path} has columns {header}, expected frequency {' '.join(names)}")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise LoopError(f"{path} line {number} is garbled: {line!r}") from None
-        if len(values) != 3:
-            raise LoopError(f"{path} line {number} has {len(values)} columns, expected 3")
-        rows.append(values)
-    if not rows:
-        raise LoopError(f"{path} holds no data")
-    table = np.array(rows)
-    return table[:, 0], table[:, 1] + 1j * table[:, 2]
+    """Frequency and complex values from a wrdata file of a real and an imaginary column."""
+    frequency, columns = spice.read_data(path, names)
+    real, imaginary = names
+    return frequency, columns[real] + 1j * columns[imaginary]
 
 
 def formula_crossover(figures):
