@@ -33,12 +33,15 @@ wire-rc:
 SPAN ?= 1.05 1.25
 WORKERS ?= 4
 
-.PHONY: loop core
+.PHONY: loop core study
 loop:
 	$(PYTHON) -m blocks.vi_converter.loop --span $(SPAN) --out $(BUILD)/loop --workers $(WORKERS)
 
 core:
 	$(PYTHON) -m blocks.vi_converter.core --out $(BUILD)/core
+
+study:
+	$(PYTHON) -m blocks.vi_converter.study --out $(BUILD)/study --workers $(WORKERS)
 
 unit:
 	$(PYTHON) -m pytest -q

@@ -204,6 +204,21 @@ def constant_current_threshold(vgs, current, w_over_l, unit_current=0.1e-6):
     return float(vgs[index - 1] + fraction * (vgs[index] - vgs[index - 1]))
 
 
+def bias_at(bias, current, target):
+    """Bias (V) at which a rising current first reaches target, interpolated linearly."""
+    bias, current = checked_sweep(bias, current, "bias sweep")
+    target = finite(target, "target current")
+    reached = np.nonzero(current >= target)[0]
+    if len(reached) == 0:
+        raise MeasureError(f"the current never reaches {target:.4g} A (largest {current.max():.4g} A)")
+    index = reached[0]
+    if index == 0:
+        raise MeasureError(f"the current is already {current[0]:.4g} A at the first point, "
+                           f"above {target:.4g} A")
+    fraction = (target - current[index - 1]) / (current[index] - current[index - 1])
+    return float(bias[index - 1] + fraction * (bias[index] - bias[index - 1]))
+
+
 def square_law_fit(vgs, current, w_over_l, window):
     """k (A/V^2) and Vth (V) from a straight line through sqrt(Id) against Vgs.
 

@@ -1,12 +1,12 @@
-* pole of the output mirror's shared gate node G1 at the top of the span
+* pole of the output mirror's shared gate node G1 at the least I1 of the chosen point
 * rendered by blocks/vi_converter/build.py from blocks/vi_converter/templates/mirror_pole.sp
 
 vdd vdd 0 {vdd}
 xdut vdd g1 d1 g2 iout output_mirror
-ip3 g1 0 dc 4.25e-05 ac 1
-ip6 g2 0 1e-05
-vd1 d1 0 1.35
-viout iout 0 1.2
+ip3 g1 0 dc 1.7075e-05 ac 1
+ip6 g2 0 3e-06
+vd1 d1 0 1.05
+viout iout 0 1.15
 
 .control
 ac dec 100 1e4 1e9

@@ -5,8 +5,9 @@ The converter is sized from two schematic-level measurements. The unit
 devices are characterised at the seven locked corners, and equation (5)
 of the paper gives Ires and G from the result. The loop bench then measures
 the converter's loop gain and its closed-loop transconductance with the real
-first stage. Both run on kit devices rendered from the primitives'
-templates, with the starting sizes in ``blocks/vi_converter/design.py``.
+first stage and the VBIAS generator. Both run on kit devices rendered from
+the primitives' templates, with the sizes of the chosen operating point in
+``blocks/vi_converter/design.py``.
 
 Device characterisation
 -----------------------
@@ -39,13 +40,17 @@ equation (5) takes its square law from N2, which works saturated with its
 gate in the input span. The NMOS window is therefore the span, 1.05 V to
 1.25 V. The PMOS window is 1.8 V to 2.4 V, around the gate of P4.
 
-``make characterisation`` characterises the core unit (0.905/3.5 NMOS, two
-fingers each for N1 and N2) and the mirror unit (5/5.5 PMOS) at every corner
-and writes build/views/devices.csv. ``make views`` copies it to
-views/devices.csv, which design.py reads and signoff's rebuilt check holds
-equal to a fresh build. The NMOS vdsat and gds are taken at N1's bias, with
-VBIAS on the gate and the drain at the span top. The PMOS figures are taken
-at \|Vgs\| = 2.1 V with the drain at the span top.
+VBIAS is set by the generator, an NMOS diode (N6, 0.9/20) fed by P10 of the
+IBIAS mirror. ``make characterisation`` first simulates the generator with
+its mirror at every corner and writes VBIAS and the feed current to
+build/views/vbias.csv. It then characterises the core unit (1.39/3.5 NMOS,
+two fingers each for N1 and N2) and the mirror unit (5/5.5 PMOS) at every
+corner and writes build/views/devices.csv. ``make views`` copies both tables
+into views/, where ``design.vbias()`` and ``design.transfer()`` read them and
+signoff's rebuilt check holds them equal to a fresh build. The NMOS vdsat and
+gds are taken at N1's bias, with the corner's VBIAS from views/vbias.csv on
+the gate and the drain at the 1.25 V span top. The PMOS figures are taken at
+\|Vgs\| = 2.1 V with the drain at the span top.
 
 The table below is views/devices.csv as built by ``make views``.
 
@@ -59,52 +64,52 @@ The table below is views/devices.csv as built by ``make views``.
      - PMOS k (µA/V²)
      - PMOS Vth (V)
    * - tt
-     - 81.34
-     - 0.776
-     - 1.275
+     - 82.07
+     - 0.773
+     - 1.270
      - 25.02
      - 0.904
    * - tt −30 °C
-     - 112.42
-     - 0.854
-     - 1.086
+     - 114.57
+     - 0.852
+     - 1.048
      - 33.00
      - 1.024
    * - tt 130 °C
-     - 50.70
-     - 0.632
-     - 1.568
+     - 50.43
+     - 0.627
+     - 1.647
      - 16.95
      - 0.684
    * - ss −30 °C
-     - 107.80
-     - 0.882
-     - 1.084
+     - 109.48
+     - 0.878
+     - 1.057
      - 32.60
      - 1.070
    * - ss 130 °C
-     - 48.86
-     - 0.663
-     - 1.569
+     - 48.43
+     - 0.654
+     - 1.508
      - 16.77
      - 0.731
    * - ff −30 °C
-     - 116.73
-     - 0.825
-     - 1.091
+     - 119.36
+     - 0.826
+     - 1.038
      - 33.41
      - 0.978
    * - ff 130 °C
-     - 52.54
+     - 52.42
      - 0.600
-     - 1.569
+     - 1.658
      - 17.13
      - 0.637
 
 Note that the PMOS Vth from the fit lies 0.12 V to 0.21 V below its
-constant-current threshold, because its window is far above threshold. With
-the starting VBIAS of 2.45 V at −30 °C, N1's vdsat is under the 1.25 V span
-top at all three cold corners, so N1 is saturated there.
+constant-current threshold, because its window is far above threshold. At
+the generator's VBIAS, N1's vdsat lies 0.19 V to 0.21 V under the 1.25 V
+span top at the three −30 °C corners and above it at the other four.
 
 tests/test_device_characterisation.py holds the constant-current threshold
 at W/L = 5/4 to the plan's table within 2 mV at five corners, the model's
@@ -116,9 +121,10 @@ Ires and G
 
 ``design.transfer(corner)`` returns Ires = (k/2)(W/L)Vth² and
 G = k(W/L)(VBIAS − 2Vth) with k and Vth from views/devices.csv and the
-corner's VBIAS. ``make core`` compares them with a core bench in which N1's
-drain is forced to VIN by an ideal controlled source, and prints the DC
-linearity error of the simulated core over the span.
+generator's VBIAS from views/vbias.csv. ``make core`` compares them with a
+core bench in which N1's drain is forced to VIN by an ideal controlled source
+and VBIAS is held at the same value, and prints the DC linearity error of the
+simulated core over the span. The table below is from ``make core``.
 
 .. list-table::
    :header-rows: 1
@@ -132,158 +138,178 @@ linearity error of the simulated core over the span.
      - Iout at 1.25 V eq. (5) / simulated (µA)
      - DC error (%)
    * - tt
-     - 2.60
-     - 44.09
-     - 31.38
-     - 12.66
-     - 27.64
-     - 67.8 / 66.8
-     - 0.061
+     - 2.63
+     - 70.64
+     - 49.71
+     - 19.49
+     - 43.93
+     - 107.8 / 106.0
+     - 0.064
    * - tt −30 °C
-     - 2.45
-     - 43.15
-     - 27.34
-     - 21.20
-     - 37.44
-     - 75.1 / 71.7
-     - 0.085
+     - 2.42
+     - 65.43
+     - 41.07
+     - 33.05
+     - 57.11
+     - 114.8 / 108.6
+     - 0.115
    * - tt 130 °C
-     - 2.80
-     - 40.29
-     - 33.58
-     - 5.23
-     - 14.73
-     - 55.6 / 56.7
-     - 0.083
+     - 2.95
+     - 68.07
+     - 57.72
+     - 7.87
+     - 23.04
+     - 93.0 / 95.1
+     - 0.082
    * - ss −30 °C
-     - 2.45
-     - 38.19
-     - 24.00
-     - 21.71
-     - 36.14
-     - 69.4 / 66.2
-     - 0.100
+     - 2.46
+     - 61.49
+     - 37.63
+     - 33.54
+     - 57.62
+     - 110.4 / 104.8
+     - 0.111
    * - ss 130 °C
-     - 2.80
-     - 37.25
-     - 31.03
-     - 5.55
-     - 14.03
-     - 52.1 / 52.8
-     - 0.077
+     - 2.79
+     - 56.82
+     - 45.91
+     - 8.23
+     - 23.15
+     - 79.2 / 80.5
+     - 0.087
    * - ff −30 °C
-     - 2.45
-     - 48.30
-     - 30.91
-     - 20.54
-     - 38.80
-     - 80.9 / 77.5
-     - 0.071
+     - 2.38
+     - 69.20
+     - 44.57
+     - 32.33
+     - 56.35
+     - 118.8 / 112.2
+     - 0.122
    * - ff 130 °C
-     - 2.80
-     - 43.45
-     - 36.31
-     - 4.90
-     - 15.43
-     - 59.2 / 60.8
-     - 0.088
+     - 2.94
+     - 72.65
+     - 62.01
+     - 7.48
+     - 23.20
+     - 98.3 / 100.6
+     - 0.081
 
-Equation (5) gives Iout at the span top within 5 % at every corner, but its
-slope lies 20 % to 59 % above the simulated one, and its intercept 1.7 to
-3.2 times below. N1 runs close to saturation, where the kit's bulk-charge
-factor of about 1.2 flattens its triode current, so the square terms of N1
-and N2 no longer cancel as the paper assumes. The saturation fit was kept
-because no other extraction closed the gap. In a one-off comparison made
-while the extraction was chosen, and not kept in the project, a
+Equation (5) gives Iout at the span top within 6 % at every corner, but the
+simulated slope is only 0.61 to 0.85 of the predicted G, and the simulated
+intercept is 1.7 to 3.1 times the predicted Ires. The slope gap is widest at
+−30 °C. N1 runs close to saturation, where the kit's bulk-charge factor of
+about 1.2 flattens its triode current, so the square terms of N1 and N2 no
+longer cancel as the paper assumes. The saturation fit was kept because no
+other extraction closed the gap. In a one-off comparison at the starting
+sizes, made while the extraction was chosen and not kept in the project, a
 constant-current threshold with k from the same fit moved the tt ratio of
 simulated to predicted G by about 0.01, and a linear-region extrapolation
-widened the gap. The gap is listed as
-``project:weakness:equation5``, because a design check that holds G to
-equation (5) alone cannot resolve the 26 % by which a half-length N2 moves
-it. tests/test_design.py holds the tt ratios of simulated to predicted G,
-Ires and top Iout (0.712, 2.183 and 0.986) within 5 %, and checks the
-arithmetic of equation (5) against a hand calculation.
+widened the gap. The gap is listed as ``project:weakness:equation5``,
+because a design check that holds G to equation (5) alone cannot resolve
+the change in G that a half-length N2 makes. tests/test_design.py holds the
+tt ratios of simulated to predicted G, Ires and top Iout (0.704, 2.254 and
+0.983) within 5 %, and checks the arithmetic of equation (5) against a hand
+calculation.
 
 Loop bench
 ----------
 
 blocks/vi_converter/templates/study/loop.sp holds the converter's loop with
-every device of the block. P1/P2 stand in one row until the common-centroid
-pair primitive exists. The tail P9 is one ninth of the IBIAS diode P8, the
-Miller capacitor is the kit's MIM device (0.65 pF at 17.9 µm square), and the
-nulling device is a 1/1 NMOS with its gate at VDD. VBIAS and IBIAS come from
-ideal sources until the generator is drawn, and IOUT is held at the middle
-of the span.
-
-The open form breaks the loop between N1's drain and P2's gate and measures
-the return ratio by Middlebrook's double injection. A series voltage source
-and a shunt current source sit at the break, both zero at DC, and two AC runs
-give Tv and Ti, combined as T = (Tv·Ti − 1)/(Tv + Ti + 2). The closed form
-drives VIN and reads Iout/VIN. ``bayline.measure.crossover`` takes the last
-downward crossing of \|T\| = 1 and the phase margin there, and ``f3db`` the
-first fall of the transfer 3 dB below its low-frequency value.
-
-``make loop SPAN="1.05 1.25"`` runs both forms at the seven corners and at
-the bottom, middle and top of the span, each case in its own run folder.
-With the starting sizes it gave the figures below.
+every device of the block, rendered by ``blocks/vi_converter/loop.py`` from
+the records in design.py. The supply is the corner's VDD, IBIAS is an ideal
+10 µA source, and IOUT is held at the middle of the span.
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
-     - Crossover (MHz), bottom / middle / top
-     - Phase margin, bottom / middle / top
-     - Closed-loop −3 dB (MHz), bottom / middle / top
-     - gm1 (µS)
-   * - tt
-     - 8.30 / 11.42 / 16.48
-     - 87.4° / 86.0° / 82.8°
-     - 10.12 / 14.85 / 20.69
-     - 8.3
-   * - tt −30 °C
-     - 15.86 / 24.43 / 36.45
-     - 84.7° / 78.9° / 67.5°
-     - 14.88 / 21.23 / 26.34
-     - 9.4
-   * - tt 130 °C
-     - 4.49 / 5.45 / 6.79
-     - 87.6° / 87.3° / 86.7°
-     - 5.79 / 7.72 / 10.60
-     - 6.9
-   * - ss −30 °C
-     - 17.42 / 30.34 / 52.71
-     - 93.9° / 88.4° / 67.2°
-     - 12.34 / 17.69 / 22.07
-     - 9.1
-   * - ss 130 °C
-     - 4.48 / 5.45 / 6.81
-     - 90.6° / 90.8° / 91.0°
-     - 5.51 / 7.36 / 10.13
-     - 6.7
-   * - ff −30 °C
-     - 15.26 / 22.84 / 32.96
-     - 81.0° / 74.5° / 63.7°
-     - 16.78 / 24.13 / 30.64
-     - 9.6
-   * - ff 130 °C
-     - 4.50 / 5.45 / 6.77
-     - 86.1° / 85.4° / 84.3°
-     - 5.97 / 7.95 / 10.91
-     - 7.1
+   * - Part
+     - Devices
+     - Placement
+   * - IBIAS mirror
+     - P8 (10 fingers), P9 (2 fingers) and P10 (6 fingers) of a 2/4 PMOS
+     - P8 is the IBIAS diode, P9 gives the first stage a 2 µA tail, and P10
+       feeds the VBIAS generator
+   * - VBIAS generator
+     - N6, a 0.9/20 NMOS diode
+     - sets VBIAS from the current of P10
+   * - First stage
+     - P1/P2 (2/1 PMOS) and the N3/N4 load mirror (1/1 NMOS)
+     - VIN on P1 and N1's drain on P2. P1/P2 stand in one row until the
+       common-centroid pair primitive exists.
+   * - Second stage
+     - N5 (20/1 NMOS)
+     - gate at the first stage's output X, drain at G1
+   * - Compensation
+     - a 3/1 NMOS nulling device and the kit MIM capacitor at 19.1 µm square
+       (about 0.74 pF typical)
+     - in series from X to G1, with the nulling device's gate at VBIAS
+   * - Output mirror
+     - P3 (1 finger), P4 and P5 (4 fingers each), P6 and P7 (2 fingers
+       each) of the 5/5.5 mirror unit
+     - P3, a quarter of P4, is the diode on G1
+   * - Core
+     - N1 and N2 (2 fingers each of 1.39/3.5 NMOS)
+     - VBIAS on N1's gate, VIN on N2's gate
 
-The least phase margin is 63.7° at ff −30 °C, span top, and the least
-closed-loop bandwidth 5.51 MHz at ss 130 °C, span bottom, which leaves 10 %
-over the 5 MHz row before extraction. No case showed peaking. The nulling
-device measured 4.36 kΩ (ff −30 °C) to 12.9 kΩ (ss 130 °C). Iout at the span
-top ranged from 52.8 µA to 77.6 µA, so the starting sizes leave the
-70 µA to 130 µA window at five corners. Fixing that is the operating-point
-study's task.
+The schematic benches use the kit's typical MIM model. At corners whose
+limits set cap = "low" (ff) or "high" (ss), the bench scales the area of the
+Miller plate by the kit's low or high MIM factor, 0.8807 or 1.1268
+(``design.MIM_CORNER``), so each side is scaled by the square root of the
+factor. For a comparison, ``loop.simulate()`` can hold VBIAS with an ideal
+source in place of the generator, which then sinks the feed of P10. Its
+``diffusion`` option (µm) gives every finger drain and source junctions of
+that length, with an area of W × diffusion and a perimeter of
+2(W + diffusion). Without it the fingers are rendered with no junction
+parameters.
+
+The bench has three forms.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Form
+     - Analysis
+     - Figures
+   * - open
+     - loop broken between N1's drain and P2's gate, AC from 10 Hz to
+       10 GHz
+     - loop gain, gm1, gm3, gm4, gm5, gN1, nulling resistance, Miller
+       capacitance, I1, VIN, VBIAS, idd, g2_v and the G1 pole estimate
+   * - closed
+     - AC drive on VIN, from 10 Hz to 1 GHz
+     - Iout/VIN and the DC Iout
+   * - op
+     - DC operating point, for supply and mismatch runs
+     - Iout, idd and VBIAS
+
+The open form measures the return ratio by Middlebrook's double injection.
+A series voltage source and a shunt current source sit at the break, both
+zero at DC, and two AC runs give Tv and Ti, combined as
+T = (Tv·Ti − 1)/(Tv + Ti + 2). The G1 pole is estimated as
+(gm3 + gm5)/(2π·Cg1), with N5 taken as a diode through the Miller capacitor
+and Cg1 the gate capacitance of P3, P4 and P5 plus the drain capacitance of
+P3 and N5. The closed form reads Iout/VIN. Its sweep stops at 1 GHz, because
+above about 5 GHz the gate feedthrough from the ideal VIN source rises above
+the DC transfer and would read as peaking. ``bayline.measure.crossover``
+takes the last downward crossing of \|T\| = 1 and the phase margin there,
+and ``f3db`` the first fall of the transfer 3 dB below its low-frequency
+value.
+
+``make loop SPAN="1.05 1.25"`` runs the open and closed forms at the seven
+corners and at the bottom, middle and top of the span, each case in its own
+run folder (build/loop/<corner>/<point>/<form>). It prints a line for each
+case, then the least phase margin and the least closed-loop bandwidth. The
+op form is run by the operating-point study, with the kit's mismatch sections for the mismatch
+runs. The figures of the chosen point at the seven corners and the three
+span points are given in *Operating-point study*.
 
 tests/test_loop_bench.py runs ss 130 °C at the span bottom and holds the
-crossover of 4.48 MHz within 15 % of the formula under Amplifier in the
-architecture (4.65 MHz from the bench's own gm1, gm3, gm4, gm5, gN1 and
-capacitance) and of the plan's ideal-first-stage loop model run with the
-same gm1, nulling resistance and capacitance (4.66 MHz, saved in
-tests/fixtures/). The closed sweep stops at 1 GHz, because above about
-5 GHz the gate feedthrough from the ideal VIN source rises above the DC
-transfer.
+crossover within 15 % of the formula under Amplifier in the architecture
+(from the bench's own gm1, gm3, gm4, gm5, gN1 and capacitance) and of the
+plan's ideal-first-stage loop model run with the same gm1, nulling
+resistance and capacitance (saved in tests/fixtures/). There the bench
+crossed at 4.46 MHz, against 4.71 MHz from the formula and 4.41 MHz from the
+model. The same test holds the supply current within 3 % of the sum of the
+branches (2·Iout + I1/4 + IBIAS with the tail and the generator's feed), and
+checks the G1 pole estimate with P3 alone on G1 against the pole of G1's
+impedance in an AC run at ss 130 °C (6.95 MHz against 7.02 MHz).

@@ -27,8 +27,12 @@ First review of the plan
        is held to half of this pole, budgeted together with N1's drain pole.
      - The loop-gain bench at seven corners and three span points, and the ac
        bench on the extracted converter. Not built yet
-       (``project:review:R1``). The output mirror cell already has P3 at half
-       of P4 and gm/ID of 1.7 V⁻¹ at tt.
+       (``project:review:R1``). The operating-point study put P3 back at a
+       quarter of P4, because with the nulling device and the Miller
+       capacitor of the chosen point P3 at half of P4 left 9.4° at
+       ss −30 °C, span top. There the crossover stays under 0.32 of the G1
+       pole estimated from the gate and drain capacitance on G1 (Operating-point
+       study, seven-corner table).
    * - R2
      - No lone diode meets both VBIAS budgets. Its overdrive ratio between
        ss 130 °C and ff −30 °C is 1.58 to 1.71, where 1.24 to 1.43 is needed,
@@ -37,8 +41,10 @@ First review of the plan
      - The operating-point study starts from ss 130 °C at 3.0 V, ff −30 °C and
        ss −30 °C and searches generators in the band. The row stays open with
        its best figure if none closes it.
-     - The operating-point study and ``vbias_v`` of the transfer bench. Not
-       built yet (``project:review:R2``).
+     - The operating-point study, which recorded four generators and an N1
+       replica and chose a diode whose feed runs out of headroom at
+       ss 130 °C (Operating-point study, VBIAS generator). ``vbias_v`` of the
+       transfer bench is not built yet (``project:review:R2``).
    * - R3
      - The triode margin was taken against VBIAS − Vtn, but N1 saturates at
        vdsat, about 0.72 to 0.89 of that, so a design meeting the old margin
@@ -46,8 +52,11 @@ First review of the plan
      - serious
      - The margin is taken from vdsat(N1) at each corner and reported. The
        ±0.3 % DC linearity budget decides how small it may be.
-     - The characterisation run and the study table. Not built yet
-       (``project:review:R3``).
+     - The characterisation run and the study's seven-corner table. N1's
+       vdsat lies 0.19 V to 0.21 V under the span top at the three −30 °C
+       corners, while the DC error with N1 forced ideally stays at 0.122 % or
+       less. The missed margin is listed as
+       ``project:weakness:n1_triode_margin``.
    * - R4
      - The ac bench ran at mid-span only, yet the loop gain moves by 19 % to
        38 % across the span. A design with 6 MHz at mid-span can fail at the
@@ -177,8 +186,13 @@ plan in an independent review, with ngspice runs at the worst corner.
      - The pending row states the figure at the lower current, and the
        mirror_pole bench takes per-corner currents once the operating point
        is fixed. The finger is chosen again against the pole at that current.
-     - ``project:weakness:g1_pole`` in signoff/pending, and the operating-point
-       study (``project:study:operating_point``).
+     - The mirror_pole bench now sinks the least I1 of the chosen point
+       (17.1 µA in P3 at ss 130 °C, span bottom), where the pole of P3's diode
+       alone is 6.4 MHz on the extracted cell. The operating-point study
+       estimates the pole split by N5 across the Miller capacitor at 62.6 MHz
+       to 127 MHz, with the crossover under 0.32 of it. The loop-gain bench on
+       the converter's schematic is not built yet
+       (``project:weakness:g1_pole``).
    * - M2
      - σ of P4 against P5 is 0.34 % over 30 samples at ff −30 °C and 0.32 %
        from the kit's constant, above the 0.31 % share, though
@@ -238,9 +252,10 @@ and VBIAS at 2.45 V, 2.6 V and 2.8 V for −30 °C, 27 °C and 130 °C).
        top), with crossovers from 4.48 MHz to 52.7 MHz.
        tests/test_loop_bench.py holds the crossover of 4.48 MHz at ss 130 °C,
        span bottom, to the formula under Amplifier (4.65 MHz) and to the
-       ideal-first-stage model with the same gm1 (4.66 MHz). The −30 °C
-       span-top run made before VBIAS is fixed belongs to the operating-point
-       study (``project:review:T1``).
+       ideal-first-stage model with the same gm1 (4.66 MHz). The
+       operating-point study runs the −30 °C span tops and the 130 °C span
+       bottoms first, with the starting sizes and VBIAS held at its starting
+       curve, before the generator is chosen.
    * - T2
      - A MOS capacitor from G1 to X sits in depletion, because G1 − X runs
        from −0.31 V to +0.37 V over the corners.
@@ -311,8 +326,10 @@ The nulling device was worked through once more with a real first stage.
        and a fixed tail, gm1 moved 1.45 times (6.64 µS at ss 130 °C to
        9.65 µS at ff −30 °C), and the least margin was 63.7° (ff −30 °C, span
        top) and the least closed-loop bandwidth 5.51 MHz (ss 130 °C, span
-       bottom). The tail's bias is chosen in the operating-point study
-       (``project:review:U1``).
+       bottom). The operating-point study chose a 2 µA tail, a fifth of IBIAS.
+       gm1 still moves 1.42 times (10.0 µS at ss 130 °C to 14.2 µS at
+       ff −30 °C), and the nulling device with its gate at VBIAS and a larger
+       N1 hold both ends, with 66.1° and 6.04 MHz at the least.
    * - U2
      - The N3/N4 mirror pole takes margin that the ideal model did not count,
        and a large P2 on N1's drain costs far more.
@@ -326,11 +343,81 @@ The nulling device was worked through once more with a real first stage.
        spans 4.66 kΩ to 15.4 kΩ.
      - serious
      - The device is sized in the loop model as a MOS.
-     - The loop bench draws the 1/1 NMOS, which measured 4.36 kΩ (ff −30 °C)
-       to 12.9 kΩ (ss 130 °C) at the loop's own bias, with the margins above.
+     - The loop bench draws the device as a MOS. The operating-point study
+       moved its gate from VDD to VBIAS, which rises with temperature, and
+       sized it 3/1. It measured 6.3 kΩ to 9.2 kΩ at the −30 °C corners, where
+       the zero sets the margin, and 3.6 kΩ to 5.0 kΩ at 130 °C, where the
+       crossover lies far below the zero (Operating-point study).
    * - U4
      - ss −30 °C at 3.6 V lies inside the supply range but outside the seven
        locked corners.
      - minor
      - It is one of the crossings, run outside CI.
      - doc/crossings.rst (``project:review:U4``).
+
+Review of the operating point
+-----------------------------
+
+The operating point chosen by the study was reviewed by one reviewer with no
+part in it, given the plan and the change with its rendered decks. The
+reviewer ran the decks in ngspice at the worst corners, with mismatch
+samples, and with junction capacitance and the low MIM value added by hand.
+The findings below were made on the first chosen point, with the nulling
+device at 1/1.3 and its gate at VDD and a 0.65 pF Miller capacitor. The
+fixes were then made and run in the study.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - At ss −30 °C, span top, the loop crossed at 71.4 MHz with 69.6° and
+       only 4.5 dB of gain margin, at 0.59 of the G1 pole of about 121 MHz
+       (R1 asks for 0.5). Over 30 mismatch samples the margin fell to 58.2°,
+       and mean − 3σ was 51.8°.
+     - serious
+     - The nulling device's gate moved to VBIAS and the device to 3/1, and
+       the Miller capacitor to 0.74 pF. The zero no longer lies so far
+       under the crossover at ss −30 °C.
+     - The study's seven-corner table gives the crossover over the G1 pole
+       estimate at every corner (0.32 at most, ss −30 °C). Its mismatch run
+       gave 77.1° at the least at ss −30 °C, span top, and 63.8° at
+       ff −30 °C, span top, with mean − 3σ of 78.3° and 62.4°.
+   * - V2
+     - N1's vdsat lies 0.19 V to 0.21 V under the span top at the three
+       −30 °C corners, and under the span bottom at ff −30 °C, so N1 is
+       saturated there and gm4/gN1 rises to about 17 at the span top.
+     - serious
+     - Kept. A VBIAS high enough at −30 °C raises Iout at ff −30 °C by about
+       11 µA for each 0.1 V and the supply by about 27 µA, which takes both
+       past their limits. The DC error with N1 forced ideally stays at
+       0.122 % or less, and the loop holds its margin through V1's fix.
+     - ``project:weakness:n1_triode_margin`` in signoff/pending, and the
+       study's seven-corner table.
+   * - V3
+     - The schematic decks carried no junction capacitance and took the
+       kit's typical MIM capacitor at every corner. With 0.5 µm of diffusion
+       on every finger, ff −30 °C, span top fell from 63.6° to 58.3°, and
+       with the low-cap MIM value as well to 54.1°.
+     - serious
+     - The loop bench takes the kit's low or high MIM value at every corner
+       whose limits name one, and the study runs the chosen point once more
+       with 0.5 µm of diffusion on every finger. The Miller capacitor grew to
+       0.74 pF.
+     - The study's trade table, where the junctions case gave 60.3° at the
+       least with the corner MIM values. The margins after extraction need
+       the converter's layout (``project:review:V3``).
+   * - V4
+     - The 1/1.3 nulling device with its gate at VDD measured 5.66 kΩ
+       (ff −30 °C) to 17.0 kΩ (ss 130 °C), outside the plan's 7 kΩ to 12 kΩ,
+       and neither a wider nor a shorter device cleared both −30 °C corners.
+     - minor
+     - The gate moved to VBIAS, so the resistance falls as temperature
+       rises (U3).
+     - The study's trade table, which runs the 1/1.3 device at VDD, 2.5/1
+       and 3.5/1 against the chosen 3/1.

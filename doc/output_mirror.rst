@@ -3,8 +3,8 @@ Output mirror
 
 The output mirror holds P3 to P7 of the converter in one row of 5 µm by
 5.5 µm thick-oxide PMOS fingers inside an n-tap ring. P3 is a diode carrying
-I1/2 from N5, and P4 and P5 copy it at twice its size, P4 into N1's drain and
-P5 into the output. P6 is a diode carrying I2 from N2, and P7 copies it into
+I1/4 from N5, and P4 and P5 copy it at four times its size, P4 into N1's drain
+and P5 into the output. P6 is a diode carrying I2 from N2, and P7 copies it into
 the output. The record is ``output_mirror()`` in
 ``blocks/vi_converter/design.py``, and ``make`` draws it into
 build/gds/output_mirror.gds.
@@ -17,27 +17,32 @@ build/gds/output_mirror.gds.
      - Gate area (µm²)
      - Current at the span top
    * - P3
-     - 2
-     - 55
-     - I1/2 = 42.5 µA
+     - 1
+     - 27.5
+     - I1/4 = 24.7 µA
    * - P4, P5
      - 4 each
      - 110 each
-     - I1 = 85 µA
+     - I1 = 98.6 µA
    * - P6, P7
      - 2 each
      - 55 each
-     - I2 = 10 µA
+     - I2 = 7.5 µA
 
-The row is ``DEFAABBCCBBAAFED``. P3, P4 and P5 share one centroid at the
-middle of the row, and so do P6 and P7. Pairs of fingers of one device share
+The currents are those of the chosen operating point at tt, span top
+(Operating-point study). The row is ``DEFAABBCBBAAFED``. P4 and P5 share one
+centroid at the middle of the row, and so do P6 and P7. P3's lone finger
+sits in the middle, 0.275 µm off that centroid because its drain lies on one
+side, which moves only N5's share of I1. Pairs of fingers of one device share
 their drain, and the diffusion is broken only between the single fingers of
 P6 and P7, whose drains differ. Each end of the row has a dummy with gate,
 source and drain on VDD.
 
-Until the operating-point study fixes the currents, the benches take
-I1 = 85 µA, I2 = 10 µA, a span top of 1.35 V for P4's drain and 1.2 V for
-IOUT from ``OPERATING_POINT`` in design.py.
+The mirror bench takes I1 and I2 at tt, span top, with P4's drain at the
+1.25 V span top and IOUT at the 1.15 V middle of the span, from
+``OPERATING_POINT`` in design.py. The mirror_pole bench takes the least I1
+of the chosen point, 68.3 µA at ss 130 °C, span bottom (``LEAST_POINT``), so
+P3 sinks 17.1 µA there.
 
 Sizing
 ------
@@ -54,16 +59,17 @@ for the 13 % standard error of a 30-sample σ. Two things set the finger.
   under half of it and the transconductance bandwidth above 5 MHz, so the
   pole must stay above about 10 MHz at every corner.
 
-A 6 µm by 7 µm finger met the mismatch target with room to spare, but put the
-gate pole at 9.1 MHz at ss 130 °C on the schematic. A 5 µm by 5.5 µm finger
-moved it to 14.3 MHz there and still meets the target (both from
-``signoff sim signoff/vi_converter.toml mirror_pole`` and ``mirror`` with
+The finger was chosen at the provisional point, with P3 at half of P4 and
+42.5 µA in it. A 6 µm by 7 µm finger met the mismatch target with room to
+spare, but put the gate pole at 9.1 MHz at ss 130 °C on the schematic. A 5 µm
+by 5.5 µm finger moved it to 14.3 MHz there and still meets the target (both
+from ``signoff sim signoff/vi_converter.toml mirror_pole`` and ``mirror`` with
 ``--schematic``, the unit finger set in design.py). P6 and P7 use two fingers
 each, because four fingers at 2.5 µA each raise their gm/ID to about 5 and
-add both mismatch and channel-length error. P4 and P5 run at gm/ID of
-1.44 V⁻¹ at tt, and the nominal error there is 0.17 %, of which 0.12 % comes
-from the 0.15 V drain difference between P4 and P5 (``Mirror.characterise``
-with no mismatch).
+add both mismatch and channel-length error. At the chosen point P4 and P5 run
+at gm/ID of 1.33 V⁻¹ at tt, and the nominal error there is 0.127 %, of which
+0.08 % comes from the 0.1 V drain difference between P4 and P5 (0.045 % with
+equal drains, ``Mirror.characterise`` with no mismatch).
 
 Results after extraction
 ------------------------
@@ -81,51 +87,53 @@ column is half the spread between mean − 3σ and mean + 3σ.
    * - Corner
      - Mean (%)
      - 3σ (%)
-     - Mean + 3σ (%)
+     - Mean ± 3σ, the larger in size (%)
      - \|mean\| + 3.7σ (%)
    * - tt
-     - 0.105
-     - 0.848
-     - 0.953
-     - 1.15
+     - −0.049
+     - 0.800
+     - −0.849
+     - 1.04
    * - tt_cold
-     - 0.096
-     - 0.969
-     - 1.065
-     - 1.29
+     - −0.076
+     - 0.914
+     - −0.990
+     - 1.20
    * - tt_hot
-     - 0.142
-     - 0.700
-     - 0.843
-     - 1.01
+     - 0.002
+     - 0.659
+     - 0.661
+     - 0.81
    * - ss_cold
-     - 0.074
-     - 0.957
-     - 1.031
-     - 1.25
+     - −0.090
+     - 0.903
+     - −0.994
+     - 1.20
    * - ss_hot
-     - 0.173
-     - 0.691
-     - 0.864
-     - 1.02
+     - 0.029
+     - 0.650
+     - 0.678
+     - 0.83
    * - ff_cold
-     - 0.125
-     - 0.980
-     - 1.106
-     - 1.33
+     - −0.056
+     - 0.925
+     - −0.981
+     - 1.20
    * - ff_hot
-     - 0.150
-     - 0.709
-     - 0.858
-     - 1.02
+     - 0.005
+     - 0.667
+     - 0.672
+     - 0.83
 
 The locked row holds mean ± 3σ within ±1.5 %, and the worst corner is
-ff −30 °C at 1.106 %, where \|mean\| + 3.7σ also stays under 1.5 %.
+ss −30 °C at −0.994 %, where \|mean\| + 3.7σ also stays under 1.5 %. The
+cell measures 695 µm² in signoff's area figure.
 
 Each port label marks where the block above must connect, and the wiring
 inside the cell was drawn for it. G1 and G2 are labelled at the drain strap of
 their diode, so the diode current never runs along the bus that feeds the
-copies' gates. With G1 labelled at the end of its bus instead, 42.5 µA along
+copies' gates. At the provisional point (I1 = 85 µA with P3 at half of P4),
+with G1 labelled at the end of its bus instead, 42.5 µA along
 the thin metal-2 bus shifted the gates of P4 and P5 apart and moved the
 nominal error by −0.16 %. VDD is labelled at the middle of the ring's lower
 side. The resistance of the ring still lowers the nominal error at tt from
@@ -134,14 +142,16 @@ VDD wiring in that netlist brings it back to 0.167 % (a batch ngspice run of
 the extracted netlist with the bench's bias). A wider ring metal would remove
 the rest.
 
-The σ of P4 against P5 alone sits at the edge of its 0.31 % share. The kit's
-12 mV·µm over four 27.5 µm² fingers, at gm/ID of 1.68 V⁻¹ and with the model's
-factor of 1.2, gives 0.32 % at ff −30 °C and 0.28 % at tt. Thirty samples of
+The σ of P4 against P5 alone sits at the edge of its 0.31 % share. At the
+provisional point the kit's 12 mV·µm over four 27.5 µm² fingers, at gm/ID of
+1.68 V⁻¹ and with the model's factor of 1.2, gave 0.32 % at ff −30 °C and
+0.28 % at tt. Thirty samples of
 ``Mirror.characterise`` with seeds 1 to 30 gave 0.27 % and 0.23 % there. A
 30-sample σ has a standard error of about 13 %, and signoff's seeds gave the
 larger spread of the table above.
 
-The gate pole of G1 on the extracted cell, from
+The gate pole of G1 on the extracted cell, with P3 alone sinking the 17.1 µA
+of the least I1 and no other device on G1, from
 ``signoff sim signoff/vi_converter.toml mirror_pole --corner C``:
 
 .. list-table::
@@ -156,21 +166,23 @@ The gate pole of G1 on the extracted cell, from
      - ff_cold
      - ff_hot
    * - G1 pole (MHz)
-     - 16.0
-     - 18.4
-     - 13.2
-     - 18.2
-     - 13.1
-     - 18.6
-     - 13.3
+     - 7.85
+     - 9.03
+     - 6.48
+     - 8.93
+     - 6.42
+     - 9.13
+     - 6.54
 
-The bench sinks the provisional 42.5 µA at every corner. At ss 130 °C the
-supply budget leaves Iout near 75 µA at the top of the span, so P3 carries
-about 32.5 µA there, and the pole falls to 11.7 MHz (the same bench with that
-current, run in batch ngspice on the extracted cell). The loop crossover can
-then be at most 5.6 MHz, close to the 5 MHz bandwidth row, so the amplifier's
-compensation has little room at the hot corners. The bench takes the currents
-of each corner once the operating point is fixed. The cell measures 735 µm² in signoff's area figure.
+This is the pole that P3's diode alone sets, and it is lower than at the
+provisional point because P3 is now one finger carrying a quarter of I1. In
+the converter the Miller capacitor from G1 to the first-stage output makes N5
+act as a diode across G1 above the first stage's pole, so the loop sees the
+split pole (gm3 + gm5)/(2π·C) instead. The operating-point study estimates it
+at 62.6 MHz at ss 130 °C, span bottom, and 121 MHz at ss −30 °C, span top,
+where the crossover lies under 0.32 of it, and its loop bench carries the
+whole G1 node. The loop-gain bench on the converter's schematic is to hold
+the crossover to half of the split pole.
 
 The spread at tt is compared in tests/test_output_mirror_bench.py with the
 Pelgrom estimate from the kit's 12 mV·µm and the simulated gm/ID, and must lie

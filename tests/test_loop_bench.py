@@ -4,6 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from bayline import spice
 from blocks.vi_converter import design, loop
 
 FIXTURES = Path(__file__).parent / "fixtures"
@@ -47,7 +48,7 @@ def test_closed_loop_holds_n1_at_vin(bench):
 
 def test_crossover_against_formula(bench):
     # the formula leaves out the nulling zero and the poles at G1 and X, which
-    # lie well above the crossover at this point; the two were 4 % apart
+    # lie well above the crossover at this point; the two were 6 % apart
     row, _, _ = bench
     assert row["crossover_hz"] == pytest.approx(loop.formula_crossover(row), rel=0.15)
 
@@ -69,6 +70,52 @@ def test_crossover_against_loop_model(bench):
     # 14.7 fF on N1's drain and 55 fF on G1, so it lacks the N3/N4 mirror
     # pole and the pair's own gate and drain capacitance; above the first
     # stage pole both crossovers are set by gm1 / Cc and should agree closely
-    # (measured 4 % apart)
+    # (4.46 MHz here against 4.41 MHz in the model)
     row, _, _ = bench
     assert row["crossover_hz"] == pytest.approx(loop_model()["crossover_hz"], rel=0.15)
+
+
+def test_supply_current_against_the_branches(bench):
+    # P4 and P5 carry I1, P6 and P7 carry I2 = Iout - I1, P3 carries I1/4, and the
+    # IBIAS mirror draws IBIAS with the tail and the generator's feed on top
+    row, _, _ = bench
+    mirror = design.bias_mirror()
+    bias = design.IBIAS * (1 + mirror.ratio("P9") + mirror.ratio("P10"))
+    branches = 2 * row["iout"] + row["i1"] / design.output_mirror().ratio("P4") + bias
+    assert row["idd"] == pytest.approx(branches, rel=0.03)
+
+
+def test_g1_pole_estimate_against_an_ac_run(tmp_path):
+    # P3 alone on G1 at the least I1: the loop bench's capacitance sum with gm5 = 0
+    # against the pole of G1's impedance in an ac sweep
+    mirror = design.output_mirror()
+    cell = loop.array_cell(mirror)
+    currents, drains = design.mirror_bias(design.LEAST_POINT)
+    corner = design.corner_named("ss_hot")
+    gates = " + ".join(f"@m.xdut.x{finger}.m{model}[cgg]" for device in ("P3", "P4", "P5")
+                       for finger, model in cell.members[device])
+    p3 = [f"@m.xdut.x{finger}.m{model}" for finger, model in cell.members["P3"]]
+    deck = f"""* G1 pole of the output mirror, two ways
+.lib {spice.model_library()} {corner['process']}
+.temp {corner['temp']}
+{cell.text}
+vdd vdd 0 {corner['vdd']}
+xdut vdd g1 d1 g2 iout output_mirror
+ip3 g1 0 dc {currents['P3']:.6g} ac 1
+ip6 g2 0 {currents['P6']:.6g}
+vd1 d1 0 {drains['P4']}
+viout iout 0 {drains['P5']}
+.control
+op
+let cg1 = {gates} + {" + ".join(name + "[cdd]" for name in p3)}
+let estimate = ({" + ".join(name + "[gm]" for name in p3)}) / (2 * pi * cg1)
+print estimate
+ac dec 100 1e4 1e9
+let impedance = abs(v(g1))
+let corner_impedance = impedance[0] / sqrt(2)
+meas ac pole when impedance=$&corner_impedance
+.endc
+.end
+"""
+    figures = spice.run(deck, tmp_path, ["estimate", "pole"])
+    assert figures["estimate"] == pytest.approx(figures["pole"], rel=0.15)

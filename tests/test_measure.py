@@ -106,3 +106,22 @@ def test_line_error_picks_the_largest_distance(bumps, expected):
 def test_line_error_rejects_bad_sweeps(bias, current):
     with pytest.raises(measure.MeasureError):
         measure.line_error_pct(bias, current)
+
+
+def test_bias_at_interpolates_the_first_crossing():
+    assert measure.bias_at([1.0, 2.0, 3.0, 4.0], [1.0, 3.0, 2.0, 5.0], 2.5) == pytest.approx(1.75)
+
+
+def test_bias_at_limits():
+    assert measure.bias_at([1.0, 2.0, 3.0], [1.0, 2.0, 3.0], 3.0) == pytest.approx(3.0)
+    with pytest.raises(measure.MeasureError, match="never reaches"):
+        measure.bias_at([1.0, 2.0, 3.0], [1.0, 2.0, 3.0], 3.0001)
+    with pytest.raises(measure.MeasureError, match="first point"):
+        measure.bias_at([1.0, 2.0, 3.0], [1.0, 2.0, 3.0], 1.0)
+
+
+@pytest.mark.parametrize("bias, current", [([1.0, 2.0], [1.0, 2.0]), ([1.0, "x", 3.0], [1.0, 2.0, 3.0]),
+                                           ([1.0, 2.0, 3.0], [1.0, float("nan"), 3.0])])
+def test_bias_at_rejects_garbled_sweeps(bias, current):
+    with pytest.raises(measure.MeasureError):
+        measure.bias_at(bias, current, 1.5)

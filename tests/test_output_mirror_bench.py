@@ -48,5 +48,5 @@ def test_nominal_copy_is_close(tmp_path):
     mirror = design.output_mirror()
     currents, drains = design.mirror_bias()
     sample = mirror.characterise(tmp_path, currents, drains)[0]
-    assert sample["i_p4"] == pytest.approx(2 * currents["P3"], rel=0.01)
+    assert sample["i_p4"] == pytest.approx(mirror.ratio("P4") * currents["P3"], rel=0.01)
     assert abs(measure.output_mirror_error_pct(sample)) < 0.3

@@ -10,11 +10,17 @@ def cell():
     return design.output_mirror().layout()
 
 
-def test_p3_p4_p5_share_a_centroid(cell):
-    p4 = cell.centroid("A")
-    for letter in ("B", "C"):
-        x, y = cell.centroid(letter)
-        assert abs(x - p4[0]) <= tech.GRID and abs(y - p4[1]) <= tech.GRID
+def test_p4_p5_share_a_centroid(cell):
+    (x4, y4), (x5, y5) = cell.centroid("A"), cell.centroid("B")
+    assert abs(x4 - x5) <= tech.GRID and abs(y4 - y5) <= tech.GRID
+
+
+def test_p3_sits_at_the_middle_of_the_row(cell):
+    # P3's lone finger has its drain on one side, so its centre is off by half a
+    # diffusion break. Only N5's share of I1 depends on it.
+    x3, y3 = cell.centroid("C")
+    x4, y4 = cell.centroid("A")
+    assert abs(x3 - x4) <= 0.3 and abs(y3 - y4) <= tech.GRID
 
 
 def test_p6_p7_share_a_centroid(cell):
@@ -43,8 +49,9 @@ def test_ports_in_record_order(cell):
 
 def test_diode_nets_are_labelled_at_their_diode(cell):
     labels = {label.net: label for label in cell.labels}
-    p3 = sorted((f for f in cell.fingers if f.device == "C"), key=lambda f: f.x0)
-    drain_x = tech.GRID * (p3[0].x1 + p3[1].x0) / 2
+    (p3,) = [finger for finger in cell.fingers if finger.device == "C"]
+    drain_edge = p3.x0 if p3.drain_left else p3.x1
     x0, _, x1, _ = labels["G1"].box
-    assert abs(tech.GRID * (x0 + x1) / 2 - drain_x) <= tech.GRID
+    # the label sits on the drain contact, within 0.2 um of the gate edge
+    assert abs(tech.GRID * ((x0 + x1) / 2 - drain_edge)) <= 0.2
     assert labels["G1"].layer == "metal2" and labels["VDD"].layer == "metal1"

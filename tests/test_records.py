@@ -86,18 +86,18 @@ def test_mirror_output_into_its_gate():
 
 def test_output_mirror_record():
     mirror = design.output_mirror()
-    assert mirror.ratio("P4") == 2 and mirror.ratio("P5") == 2 and mirror.ratio("P7") == 1
+    assert mirror.ratio("P4") == 4 and mirror.ratio("P5") == 4 and mirror.ratio("P7") == 1
     assert mirror.ports == ["VDD", "G1", "D1", "G2", "IOUT"]
     text = mirror.spice()
     unit = f"sky130_fd_pr__pfet_g5v0d10v5 w={mirror.device.w:g} l={mirror.device.l:g}"
-    assert text.count(unit) == 16
+    assert text.count(unit) == 15
     assert "m=" not in text
 
 
 def test_dummies_sit_on_the_rail():
     fingers = design.output_mirror().fingers()
     dummies = [finger for finger in fingers if finger.letter == "D"]
-    assert [finger.column for finger in dummies] == [0, 15]
+    assert [finger.column for finger in dummies] == [0, 14]
     assert all((finger.d, finger.g, finger.s) == ("VDD",) * 3 for finger in dummies)
 
 
@@ -118,3 +118,24 @@ def test_two_diodes_on_one_gate():
     with pytest.raises(RecordError, match="share a gate net"):
         two_groups([Branch("C", "P3", 2, "G1"), Branch("A", "P4", 4, "D1")],
                    [Branch("E", "P6", 2, "G1"), Branch("F", "P7", 2, "IOUT")])
+
+
+def test_bias_mirror_record():
+    mirror = design.bias_mirror()
+    (row,) = mirror.rows
+    assert row == row[::-1]
+    assert mirror.ratio("P9") == pytest.approx(0.2) and mirror.ratio("P10") == pytest.approx(0.6)
+    assert mirror.ports == ["VDD", "BIAS", "TAIL", "VBIAS"]
+
+
+def test_vbias_diode_record():
+    diode = design.vbias_diode()
+    assert diode.rows == ["DAD"] and diode.ports == ["VSS", "VBIAS"]
+    (finger,) = [finger for finger in diode.fingers() if finger.letter == "A"]
+    assert (finger.d, finger.g, finger.s) == ("VBIAS", "VBIAS", "VSS")
+
+
+def test_mirror_bias_takes_the_share_of_p3():
+    currents, drains = design.mirror_bias({"i1": 100e-6, "i2": 8e-6, "vin": 1.25, "iout_v": 1.15})
+    assert currents == {"P3": pytest.approx(25e-6), "P6": 8e-6}
+    assert drains == {"P4": 1.25, "P5": 1.15, "P7": 1.15}

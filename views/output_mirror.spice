@@ -1,5 +1,5 @@
 * rendered by blocks/vi_converter/build.py from the records in blocks/vi_converter/design.py
-* mirror P3:P4:P5 = 2:4:4 fingers
+* mirror P3:P4:P5 = 1:4:4 fingers
 * mirror P6:P7 = 2:2 fingers
 .subckt output_mirror VDD G1 D1 G2 IOUT
 xdummy0 VDD VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=5.5
@@ -10,7 +10,6 @@ xp4_1 D1 G1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=5.5
 xp5_0 IOUT G1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=5.5
 xp5_1 IOUT G1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=5.5
 xp3_0 G1 G1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=5.5
-xp3_1 G1 G1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=5.5
 xp5_2 IOUT G1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=5.5
 xp5_3 IOUT G1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=5.5
 xp4_2 D1 G1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=5.5

@@ -116,8 +116,10 @@ class Array:
     def default_ports(self):
         return self.nets()
 
-    def spice(self):
-        return spice.render("array.sp", array=self, fingers=self.fingers())
+    def spice(self, diffusion=None):
+        """The array's subcircuit. With diffusion (um), each finger carries the junctions
+        of a source and a drain that long."""
+        return spice.render("array.sp", array=self, fingers=self.fingers(), diffusion=diffusion)
 
     def layout(self, ring=None):
         from bayline import layout

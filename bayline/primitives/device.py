@@ -69,8 +69,8 @@ class Device:
     def area_um2(self):
         return self.w * self.l
 
-    def spice(self, name="unit"):
-        return spice.render("device.sp", name=name, device=self)
+    def spice(self, name="unit", diffusion=None):
+        return spice.render("device.sp", name=name, device=self, diffusion=diffusion)
 
     def characterise(self, run_dir, corner="tt", temp=27, vgs=2.0, vds=1.5, seed=1):
         deck = spice.render("device_bench.sp", device=self, cell=self.spice(),

@@ -64,8 +64,8 @@ class Mirror(Array):
                 if branch.drain in gates:
                     raise RecordError(f"{branch.name} drains into the gate net {branch.drain}")
 
-    def spice(self):
-        return spice.render("mirror.sp", mirror=self, array=self, fingers=self.fingers())
+    def spice(self, diffusion=None):
+        return spice.render("mirror.sp", mirror=self, array=self, fingers=self.fingers(), diffusion=diffusion)
 
     def ratio(self, name):
         for group in self.groups:

@@ -9,14 +9,17 @@ HERE = Path(__file__).parent
 NODES = {"VSS": "0", "VIN": "vin", "VBIAS": "vbias", "D1": "n1", "G2": "d2"}
 
 
-def core_deck(corner, step=0.005):
-    """The core bench at a corner name, N1 and N2 drawn as design.core_array()."""
+def core_deck(corner, step=0.005, vbias=None):
+    """The core bench at a corner name, N1 and N2 drawn as design.core_array(), at
+    the generator's VBIAS or at vbias (V)."""
     record = design.corner_named(corner)
     array = design.core_array()
+    if vbias is None:
+        vbias = design.vbias(corner)
     return spice.environment(HERE / "templates" / "characterise").get_template("core.sp").render(
         library=spice.model_library(), corner=record["process"], temp=record["temp"],
         core=array.spice(), name=array.name, nodes=[NODES[port] for port in array.ports],
-        span=design.SPAN, vbias=design.vbias(record["temp"]), drain=design.N2_DRAIN, step=step)
+        span=design.SPAN, vbias=vbias, drain=design.N2_DRAIN, step=step)
 
 
 def read_core(run_dir):

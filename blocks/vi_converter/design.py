@@ -7,14 +7,11 @@ from bayline.primitives.array import Array, Terminal
 from bayline.primitives.device import Device
 from bayline.primitives.mirror import Branch, Mirror
 
-# provisional operating point at the top of the span, until the
-# operating-point study fixes it
-OPERATING_POINT = {
-    "i1": 85e-6,
-    "i2": 10e-6,
-    "span_top": 1.35,
-    "iout_v": 1.2,
-}
+# currents of the chosen point from make study (the loop bench at tt, span top), and
+# the least I1 over the corners and the span (ss 130 C, span bottom), at which the G1
+# pole is lowest. P4's drain is at VIN and IOUT at the middle of the span.
+OPERATING_POINT = {"i1": 98.6e-6, "i2": 7.5e-6, "vin": 1.25, "iout_v": 1.15}
+LEAST_POINT = {"i1": 68.3e-6, "i2": 3.0e-6, "vin": 1.05, "iout_v": 1.15}
 
 LIMITS = Path(__file__).resolve().parents[2] / "signoff" / "vi_converter.limits.toml"
 
@@ -24,41 +21,70 @@ MIRROR_UNIT = Device("pfet_g5v0d10v5", w=5.0, l=5.5)
 SPAN = (1.05, 1.25)
 IBIAS = 10e-6
 
-# VBIAS by temperature, held by an ideal source until the generator is chosen
-VBIAS = {-30: 2.45, 27: 2.6, 130: 2.8}
-
-# N1 and N2 are two fingers each, 1.81/3.5 in all
-CORE_UNIT = Device("nfet_g5v0d10v5", w=0.905, l=3.5)
+# N1 and N2 are two fingers each, 2.78/3.5 in all
+CORE_UNIT = Device("nfet_g5v0d10v5", w=1.39, l=3.5)
 PAIR_UNIT = Device("pfet_g5v0d10v5", w=2.0, l=1.0)
 LOAD_UNIT = Device("nfet_g5v0d10v5", w=1.0, l=1.0)
-TAIL_UNIT = Device("pfet_g5v0d10v5", w=2.0, l=4.0)
-TAIL_FINGERS = {"P8": 9, "P9": 1}
-DRIVER_UNIT = Device("nfet_g5v0d10v5", w=20.0, l=1.0)
-NULLING_UNIT = Device("nfet_g5v0d10v5", w=1.0, l=1.0)
+BIAS_UNIT = Device("pfet_g5v0d10v5", w=2.0, l=4.0)
 
-# kit MIM capacitor, about 0.64 pF
-MILLER_PLATE = (17.9, 17.9)
+# P8 is the IBIAS diode, P9 the tail of the first stage and P10 the feed of the
+# VBIAS generator
+BIAS_FINGERS = {"P8": 10, "P9": 2, "P10": 6}
+
+# VBIAS generator: P10 into a long NMOS diode. At ss 130 C on 3.0 V the diode
+# asks for more than P10 can give, so VBIAS stops short of VDD there
+GENERATOR_UNIT = Device("nfet_g5v0d10v5", w=0.9, l=20.0)
+DRIVER_UNIT = Device("nfet_g5v0d10v5", w=20.0, l=1.0)
+# the nulling device's gate is at VBIAS, which rises with temperature, so its resistance
+# moves far less over the corners than with the gate at VDD
+NULLING_UNIT = Device("nfet_g5v0d10v5", w=3.0, l=1.0)
+NULLING_GATE = "VBIAS"
+
+# kit MIM capacitor, about 0.74 pF
+MILLER_PLATE = (19.1, 19.1)
+
+# the MIM capacitor at the kit's low and high cap corners against its typical value,
+# measured at 0.3 V with the ll and hh sections of the kit's library. The schematic
+# benches take the corner's cap setting as a plate scaled by this much in area.
+MIM_CORNER = {"typical": 1.0, "low": 0.8807, "high": 1.1268}
+
+
+def miller_plate(corner):
+    """W and L (um) of a typical-model plate with the Miller capacitance of a corner record."""
+    try:
+        factor = MIM_CORNER[corner.get("cap", "typical")]
+    except KeyError:
+        raise ValueError(f"unknown cap setting {corner.get('cap')!r} at {corner.get('name')}") from None
+    width, length = MILLER_PLATE
+    return round(width * factor ** 0.5, 2), round(length * factor ** 0.5, 2)
+
+
+# P3 carries I1/4, so N5 does too
+P3_FINGERS = 1
+MIRROR_ROWS = {1: "DEFAABBCBBAAFED", 2: "DEFAABBCCBBAAFED"}
 
 
 def output_mirror(ring=True):
-    p3_p4_p5 = [Branch("C", "P3", 2, "G1"), Branch("A", "P4", 4, "D1"), Branch("B", "P5", 4, "IOUT")]
+    p3_p4_p5 = [Branch("C", "P3", P3_FINGERS, "G1"), Branch("A", "P4", 4, "D1"), Branch("B", "P5", 4, "IOUT")]
     p6_p7 = [Branch("E", "P6", 2, "G2"), Branch("F", "P7", 2, "IOUT")]
-    return Mirror("output_mirror", MIRROR_UNIT, ["DEFAABBCCBBAAFED"], [p3_p4_p5, p6_p7],
+    return Mirror("output_mirror", MIRROR_UNIT, [MIRROR_ROWS[P3_FINGERS]], [p3_p4_p5, p6_p7],
                   ports=["VDD", "G1", "D1", "G2", "IOUT"], ring=ring)
 
 
 def mirror_bias(point=None):
     point = point or OPERATING_POINT
-    currents = {"P3": point["i1"] / 2, "P6": point["i2"]}
-    drains = {"P4": point["span_top"], "P5": point["iout_v"], "P7": point["iout_v"]}
+    currents = {"P3": point["i1"] / output_mirror().ratio("P4"), "P6": point["i2"]}
+    drains = {"P4": point["vin"], "P5": point["iout_v"], "P7": point["iout_v"]}
     return currents, drains
 
 
-def vbias(temp):
+def vbias(corner, path=None):
+    """VBIAS of the generator at a corner name, from the committed table."""
+    table = vbias_table(path or VBIAS_TABLE)
     try:
-        return VBIAS[temp]
+        return table[corner]["vbias"]
     except KeyError:
-        raise ValueError(f"no VBIAS for {temp} C: the curve has {sorted(VBIAS)}") from None
+        raise ValueError(f"{path or VBIAS_TABLE} has no VBIAS at {corner!r}") from None
 
 
 def span_points(span=SPAN):
@@ -74,13 +100,18 @@ def corners(limits=LIMITS):
     found = table.get("corner")
     if not found:
         raise ValueError(f"{limits} lists no corners")
-    return [{key: corner[key] for key in ("name", "process", "vdd", "temp")} for corner in found]
+    return [dict({key: corner[key] for key in ("name", "process", "vdd", "temp")}, cap=corner.get("cap", "typical"))
+            for corner in found]
 
 
 # device characterisation table, written by build.py characterisation
 DEVICES = LIMITS.parents[1] / "views" / "devices.csv"
 DEVICE_COLUMNS = ["corner", "device", "w_um", "l_um", "fit_low_v", "fit_high_v", "k_ua_v2",
                   "vth_fit_v", "vth_cc_v", "vgs_v", "vds_v", "vdsat_v", "vdsat_gds_v", "gds_us"]
+
+# VBIAS of the generator at each corner, written by build.py characterisation
+VBIAS_TABLE = DEVICES.parent / "vbias.csv"
+VBIAS_COLUMNS = ["corner", "vdd_v", "vbias_v", "feed_ua"]
 
 # N2's drain in the core bench, and the drain of the saturation sweep that fits k and Vth
 N2_DRAIN = 2.0
@@ -99,32 +130,32 @@ def corner_named(name, limits=LIMITS):
     raise ValueError(f"no corner named {name!r} in {limits}")
 
 
-def characterisation_bias(corner, device):
+def characterisation_bias(corner, device, vbias_path=None):
     """|Vgs| and |Vds| at which the table reports vdsat and gds: N1 at the span top,
     and P4 with its drain at the span top."""
     if device == CORE_UNIT:
-        return vbias(corner["temp"]), SPAN[1]
+        return vbias(corner["name"], vbias_path), SPAN[1]
     if device == MIRROR_UNIT:
         return MIRROR_VSG, corner["vdd"] - SPAN[1]
     raise ValueError(f"{device} is not characterised")
 
 
-def device_table(path=DEVICES):
-    """Rows of the characterisation table keyed by (corner, device), in SI units."""
+def read_table(path, columns, keys, step):
+    """Rows of a generated CSV table keyed by the named columns, every other field a float."""
     path = Path(path)
     if not path.is_file():
-        raise ValueError(f"characterisation table {path} is missing: run the build's characterisation step")
+        raise ValueError(f"table {path} is missing: run the build's {step} step")
     lines = [line for line in path.read_text().splitlines() if line and not line.startswith("#")]
     reader = csv.reader(lines)
     header = next(reader, None)
-    if header != DEVICE_COLUMNS:
-        raise ValueError(f"{path} has columns {header}, expected {DEVICE_COLUMNS}")
+    if header != columns:
+        raise ValueError(f"{path} has columns {header}, expected {columns}")
     table = {}
     for row in reader:
-        if len(row) != len(DEVICE_COLUMNS):
-            raise ValueError(f"{path}: row {row} has {len(row)} fields, not {len(DEVICE_COLUMNS)}")
-        record = dict(zip(DEVICE_COLUMNS, row))
-        key = (record.pop("corner"), record.pop("device"))
+        if len(row) != len(columns):
+            raise ValueError(f"{path}: row {row} has {len(row)} fields, not {len(columns)}")
+        record = dict(zip(columns, row))
+        key = tuple(record.pop(name) for name in keys)
         if key in table:
             raise ValueError(f"{path}: {key} appears twice")
         values = {}
@@ -136,12 +167,32 @@ def device_table(path=DEVICES):
             if not math.isfinite(value):
                 raise ValueError(f"{path}: {name} of {key} is not finite")
             values[name] = value
+        table[key] = values
+    if not table:
+        raise ValueError(f"{path} has no rows")
+    return table
+
+
+def device_table(path=DEVICES):
+    """Rows of the characterisation table keyed by (corner, device), in SI units."""
+    table = {}
+    for key, values in read_table(path, DEVICE_COLUMNS, ("corner", "device"), "characterisation").items():
         table[key] = {"w": values["w_um"], "l": values["l_um"],
                       "window": (values["fit_low_v"], values["fit_high_v"]),
                       "k": values["k_ua_v2"] * 1e-6, "vth": values["vth_fit_v"],
                       "vth_cc": values["vth_cc_v"], "vgs": values["vgs_v"], "vds": values["vds_v"],
                       "vdsat": values["vdsat_v"], "vdsat_gds": values["vdsat_gds_v"],
                       "gds": values["gds_us"] * 1e-6}
+    return table
+
+
+def vbias_table(path=VBIAS_TABLE):
+    """VBIAS (V) and the generator's feed current (A) at each corner name."""
+    table = {}
+    for (corner,), values in read_table(path, VBIAS_COLUMNS, ("corner",), "characterisation").items():
+        if not 0 < values["vbias_v"] < values["vdd_v"]:
+            raise ValueError(f"{path}: VBIAS {values['vbias_v']} V at {corner!r} lies outside 0 to VDD")
+        table[corner] = {"vdd": values["vdd_v"], "vbias": values["vbias_v"], "feed": values["feed_ua"] * 1e-6}
     return table
 
 
@@ -164,7 +215,7 @@ def core_transfer(k, vth, vbias, w_over_l):
     return {"ires": k / 2 * w_over_l * vth**2, "g": k * w_over_l * (vbias - 2 * vth)}
 
 
-def transfer(corner, fingers=None, path=DEVICES):
+def transfer(corner, fingers=None, path=DEVICES, vbias_path=None):
     """Ires and G of N1 and N2 made of fingers of CORE_UNIT each (by default as many
     as core_array() draws), at a corner name, from the committed k and Vth and the
     corner's VBIAS."""
@@ -173,7 +224,8 @@ def transfer(corner, fingers=None, path=DEVICES):
     if not isinstance(fingers, int) or fingers < 1:
         raise ValueError(f"fingers must be a positive whole number, not {fingers!r}")
     figures = device_figures(corner, CORE_UNIT, path)
-    bias = vbias(corner_named(corner)["temp"])
+    corner_named(corner)
+    bias = vbias(corner, vbias_path)
     w_over_l = fingers * CORE_UNIT.w / CORE_UNIT.l
     result = core_transfer(figures["k"], figures["vth"], bias, w_over_l)
     result.update(k=figures["k"], vth=figures["vth"], vbias=bias, w_over_l=w_over_l)
@@ -205,8 +257,15 @@ def load_mirror():
     return Mirror("load_mirror", LOAD_UNIT, ["DABD"], [[Branch("A", "N3", 1, "M"), Branch("B", "N4", 1, "X")]])
 
 
-def tail_mirror():
-    diode, copy = TAIL_FINGERS["P8"], TAIL_FINGERS["P9"]
-    row = "D" + "A" * (diode // 2) + "B" * copy + "A" * (diode - diode // 2) + "D"
-    return Mirror("tail_mirror", TAIL_UNIT, [row],
-                  [[Branch("A", "P8", diode, "BIAS"), Branch("B", "P9", copy, "TAIL")]])
+def bias_mirror():
+    diode, tail, feed = (BIAS_FINGERS[name] for name in ("P8", "P9", "P10"))
+    half = "A" * (diode // 2) + "C" * (feed // 2)
+    row = "D" + half + "B" * tail + half[::-1] + "A" * (diode % 2) + "C" * (feed % 2) + "D"
+    return Mirror("bias_mirror", BIAS_UNIT, [row],
+                  [[Branch("A", "P8", diode, "BIAS"), Branch("B", "P9", tail, "TAIL"),
+                    Branch("C", "P10", feed, "VBIAS")]])
+
+
+def vbias_diode():
+    return Array("vbias_diode", GENERATOR_UNIT, ["DAD"], {"A": Terminal("N6", "VBIAS", "VBIAS", "VSS")},
+                 ports=["VSS", "VBIAS"])

@@ -12,9 +12,11 @@ from blocks.vi_converter import design
 
 STUDY = Path(__file__).parent / "templates" / "study"
 
-FORMS = ("open", "closed")
-OPEN_FIGURES = ["gm1", "gm3", "gm4", "gm5", "gn1", "nulling_ohm", "miller", "i1", "vin_v", "vbias_v"]
+FORMS = ("open", "closed", "op")
+OPEN_FIGURES = ["gm1", "gm3", "gm4", "gm5", "gn1", "nulling_ohm", "miller", "i1", "vin_v", "vbias_v", "idd", "g2_v",
+                "cg1", "g1_pole"]
 CLOSED_FIGURES = ["iout"]
+OP_FIGURES = ["iout", "idd", "vbias_v"]
 DATA = {"open": ("loop_gain.data", "t_real", "t_imag"), "closed": ("transfer.data", "h_real", "h_imag")}
 
 # the closed sweep stops at 1 GHz, because gate feedthrough from the ideal VIN
@@ -36,40 +38,42 @@ class Cell:
     members: dict
 
 
-def array_cell(array):
+def array_cell(array, diffusion=None):
     members = {}
     for finger in array.fingers():
         if finger.letter != "D":
             name = array.terminals[finger.letter].name
             members.setdefault(name, []).append((finger.name, array.device.subcircuit))
-    return Cell(array.name, tuple(array.ports), array.spice(), members)
+    return Cell(array.name, tuple(array.ports), array.spice(diffusion=diffusion), members)
 
 
-def device_cell(name, member, device):
-    return Cell(name, ("d", "g", "s", "b"), device.spice(name), {member: [("1", device.subcircuit)]})
+def device_cell(name, member, device, diffusion=None):
+    return Cell(name, ("d", "g", "s", "b"), device.spice(name, diffusion=diffusion),
+                {member: [("1", device.subcircuit)]})
 
 
-def cells():
-    core, pair, load, tail = design.core_array(), design.input_pair(), design.load_mirror(), design.tail_mirror()
-    return {
-        "core": array_cell(core),
-        "pair": array_cell(pair),
-        "load": array_cell(load),
-        "tail": array_cell(tail),
-        "output": array_cell(design.output_mirror()),
-        "driver": device_cell("driver", "N5", design.DRIVER_UNIT),
-        "nulling": device_cell("nulling", "NULLING", design.NULLING_UNIT),
-    }
+def cells(diffusion=None):
+    """The converter's parts, with the junctions of diffusion (um) on each side of
+    every finger if it is given."""
+    arrays = {"core": design.core_array(), "pair": design.input_pair(), "load": design.load_mirror(),
+              "bias": design.bias_mirror(), "generator": design.vbias_diode(), "output": design.output_mirror()}
+    parts = {name: array_cell(array, diffusion) for name, array in arrays.items()}
+    parts["driver"] = device_cell("driver", "N5", design.DRIVER_UNIT, diffusion)
+    parts["nulling"] = device_cell("nulling", "NULLING", design.NULLING_UNIT, diffusion)
+    return parts
 
 
-def deck(form, corner, vin, span, parts=None):
+def deck(form, corner, vin, span, parts=None, vbias=None, mismatch=False):
+    """The converter at a corner record, with the generator's VBIAS or with VBIAS held
+    ideally at vbias (V)."""
     if form not in FORMS:
         raise LoopError(f"unknown form {form!r}: expected one of {', '.join(FORMS)}")
-    width, length = design.MILLER_PLATE
+    width, length = design.miller_plate(corner)
     return spice.environment(STUDY).get_template("loop.sp").render(
-        form=form, corner=corner, vin=vin, vbias=design.vbias(corner["temp"]), ibias=design.IBIAS,
+        form=form, corner=corner, vin=vin, ibias=design.IBIAS, vbias=vbias, mismatch=mismatch,
+        nulling_gate=design.NULLING_GATE.lower(),
         iout_v=design.span_points(span)["middle"], library=spice.model_library(),
-        cells=parts or cells(), miller={"w": width, "l": length}, **SWEEP[form])
+        cells=parts or cells(), miller={"w": width, "l": length}, **SWEEP.get(form, {}))
 
 
 def read_data(path, names):
@@ -104,15 +108,18 @@ def folder(out, corner, label, form):
     return Path(out) / corner["name"] / label / form
 
 
-def simulate(span, out, workers=MOST_WORKERS, corners=None, labels=None):
+def simulate(span, out, workers=MOST_WORKERS, corners=None, labels=None, vbias=None, diffusion=None):
+    """Loop gain and closed-loop transfer at each case. vbias, a function of the
+    corner record, holds VBIAS ideally in place of the generator."""
     if not 1 <= workers <= MOST_WORKERS:
         raise LoopError(f"workers must lie in 1 to {MOST_WORKERS}, not {workers}")
-    parts = cells()
+    parts = cells(diffusion)
     chosen = cases(span, corners, labels)
     jobs = []
     for corner, label, vin in chosen:
+        held = vbias(corner) if vbias else None
         for form, names in (("open", OPEN_FIGURES), ("closed", CLOSED_FIGURES)):
-            jobs.append((deck(form, corner, vin, span, parts), folder(out, corner, label, form), names, 1))
+            jobs.append((deck(form, corner, vin, span, parts, held), folder(out, corner, label, form), names, 1))
     results = spice.run_many(jobs, workers=workers)
 
     rows = []

@@ -1,4 +1,4 @@
-* pole of the output mirror's shared gate node G1 at the top of the span
+* pole of the output mirror's shared gate node G1 at the least I1 of the chosen point
 * rendered by blocks/vi_converter/build.py from blocks/vi_converter/templates/mirror_pole.sp
 
 vdd vdd 0 {vdd}

@@ -15,10 +15,13 @@ A fresh clone needs two commands:
     make        # builds the converter's netlists and layouts, then runs signoff run signoff/vi_converter.toml
     make test   # unit tests, the same build, the whole signoff run and the wire RC check, then prints signoff/pending
 
-Two schematic studies run outside `make test`:
+Three schematic studies run outside `make test`:
 
+    make study WORKERS=8         # the operating-point study of doc/design_study.rst, about 10 minutes
     make loop SPAN="1.05 1.25"   # loop gain and closed-loop bandwidth at seven corners and three span points
     make core                    # Ires and G of equation (5) against the simulated core at seven corners
+
+`WORKERS=N` sets how many ngspice runs go at once, each on one thread.
 
 `.ci/run` creates a virtual environment in the clone, installs the package with
 its test extra into it and calls `make test`.
@@ -43,11 +46,11 @@ failing item is listed in signoff/pending, which `make test` prints.
 |---|---|
 | `bayline/` | the library: `tech` (layout rules), `magic` (Tcl writer), `layout` (geometry), `spice` (templates and the ngspice runner), `measure` (figures from simulation data), `primitives/` |
 | `bayline/templates/` | Jinja2 SPICE templates, a subcircuit and a bench for each primitive |
-| `blocks/vi_converter/` | `design.py` (records, operating point, Ires and G), `build.py` (netlists, benches, layouts and the device table into build/), `loop.py` and `core.py` (schematic studies) |
+| `blocks/vi_converter/` | `design.py` (records, operating point, Ires and G), `generator.py` (the VBIAS generator's decks), `build.py` (netlists, benches, layouts and the VBIAS and device tables into build/), `study.py`, `loop.py` and `core.py` (schematic studies) |
 | `benches/` | sign-off decks, rendered from `blocks/vi_converter/templates/` and committed by `make views` |
-| `views/` | rendered netlists and the device characterisation table, committed, each naming its generator |
+| `views/` | rendered netlists, the VBIAS table and the device characterisation table, committed, each naming its generator |
 | `signoff/` | configuration, the locked limits and the pending list |
-| `doc/` | primitives, the output mirror, device characterisation and the loop bench, design review table |
+| `doc/` | primitives, the output mirror, device characterisation and the loop bench, the operating-point study, design review table |
 | `tests/` | pytest, with own inputs in `tests/cases/` and files from elsewhere in `tests/fixtures/` |
 
 Everything built goes to `build/`, which git ignores.
