@@ -180,6 +180,18 @@ def checked_ratio(w_over_l):
     return w_over_l
 
 
+def first_reached(current, target):
+    """Index of the first point at or above target, which must not be the first point."""
+    reached = np.nonzero(current >= target)[0]
+    if len(reached) == 0:
+        raise MeasureError(f"the current never reaches {target:.4g} A (largest {current.max():.4g} A)")
+    index = reached[0]
+    if index == 0:
+        raise MeasureError(f"the current is already {current[0]:.4g} A at the first point, "
+                           f"above {target:.4g} A")
+    return index
+
+
 def constant_current_threshold(vgs, current, w_over_l, unit_current=0.1e-6):
     """Gate voltage at which the drain current first reaches unit_current x W/L.
 
@@ -192,13 +204,7 @@ def constant_current_threshold(vgs, current, w_over_l, unit_current=0.1e-6):
         raise MeasureError(f"unit current must be positive, not {unit_current}")
     if np.any(current <= 0):
         raise MeasureError("threshold sweep: currents must be positive")
-    reached = np.nonzero(current >= target)[0]
-    if len(reached) == 0:
-        raise MeasureError(f"the current never reaches {target:.4g} A (largest {current.max():.4g} A)")
-    index = reached[0]
-    if index == 0:
-        raise MeasureError(f"the current is already {current[0]:.4g} A at the first point, "
-                           f"above {target:.4g} A")
+    index = first_reached(current, target)
     low, high = np.log(current[index - 1]), np.log(current[index])
     fraction = (np.log(target) - low) / (high - low)
     return float(vgs[index - 1] + fraction * (vgs[index] - vgs[index - 1]))
@@ -208,13 +214,7 @@ def bias_at(bias, current, target):
     """Bias (V) at which a rising current first reaches target, interpolated linearly."""
     bias, current = checked_sweep(bias, current, "bias sweep")
     target = finite(target, "target current")
-    reached = np.nonzero(current >= target)[0]
-    if len(reached) == 0:
-        raise MeasureError(f"the current never reaches {target:.4g} A (largest {current.max():.4g} A)")
-    index = reached[0]
-    if index == 0:
-        raise MeasureError(f"the current is already {current[0]:.4g} A at the first point, "
-                           f"above {target:.4g} A")
+    index = first_reached(current, target)
     fraction = (target - current[index - 1]) / (current[index] - current[index - 1])
     return float(bias[index - 1] + fraction * (bias[index] - bias[index - 1]))
 

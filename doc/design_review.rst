@@ -358,10 +358,12 @@ The nulling device was worked through once more with a real first stage.
 Review of the operating point
 -----------------------------
 
-The operating point chosen by the study was reviewed by one reviewer with no
-part in it, given the plan and the change with its rendered decks. The
-reviewer ran the decks in ngspice at the worst corners, with mismatch
+The operating point chosen by the study was worked through by one reviewer
+with no part in it, given the plan and the change with its rendered decks.
+The reviewer ran the decks in ngspice at the worst corners, with mismatch
 samples, and with junction capacitance and the low MIM value added by hand.
+Extracted netlists, the crossings, the mirror's mismatch and the area were
+not run.
 The findings below were made on the first chosen point, with the nulling
 device at 1/1.3 and its gate at VDD and a 0.65 pF Miller capacitor. The
 fixes were then made and run in the study.
