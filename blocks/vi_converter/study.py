@@ -95,21 +95,14 @@ def stacked_diodes(upper, lower, current):
     return [top_text, bottom_text], f"{top_instance}\n{bottom_instance}\nifeed vdd vbias {current:.6g}"
 
 
-def fed_diode():
-    bias, diode = design.bias_mirror(), design.vbias_diode()
-    bias_text, bias_instance = array_text(bias, {"VDD": "vdd", "BIAS": "bias", "TAIL": "0", "VBIAS": "vbias"})
-    diode_text, diode_instance = array_text(diode, {"VSS": "0", "VBIAS": "vbias"})
-    return [bias_text, diode_text], f"{bias_instance}\n{diode_instance}\nibias bias 0 {design.IBIAS:.6g}"
-
-
 CANDIDATES = {
     "A lone diode 1.0/20 at 6 uA": lambda: lone_diode(Device(NFET, w=1.0, l=20.0), 6e-6),
     "B lone diode 1.34/20 at 8 uA": lambda: lone_diode(Device(NFET, w=1.34, l=20.0), 8e-6),
     "C diode 2/3.5 over 10/2 at 6 uA": lambda: stacked_diodes(Device(NFET, w=2.0, l=3.5),
                                                                Device(NFET, w=10.0, l=2.0), 6e-6),
-    "E diode 0.9/20 fed by P10": fed_diode,
 }
 REPLICA = "D N1 replica at a fixed I1"
+CHOSEN = "E diode 0.9/20 fed by P10"
 REPLICA_I1 = 85e-6
 
 
@@ -180,11 +173,14 @@ def candidates_table(out, workers):
     lines = [f"{'candidate':<32} " + " ".join(f"{c['name']:>8}" for c in design.corners())
              + f" {'spread':>6} {'headroom':>8}"]
     results = {}
-    names = list(CANDIDATES) + [REPLICA]
+    names = list(CANDIDATES) + [CHOSEN, REPLICA]
     for name in names:
         folder = Path(out) / "candidates" / folder_name(name)
         if name == REPLICA:
             vbias = replica_vbias(folder / "replica", workers)
+        elif name == CHOSEN:
+            found = generator.operating_points(folder / "vbias", workers=workers)
+            vbias = {corner: point["vbias_v"] for corner, point in found.items()}
         else:
             vbias = candidate_vbias(name, folder / "vbias", workers)
         points = core_points(vbias, folder / "core", workers)
@@ -377,6 +373,9 @@ def corner_table(rows, supply, out, workers):
             f" {forced[name]['dc_error_pct']:8.3f} {supply[(name, 1)]['idd'] * 1e6:7.1f}"
             f" {max(row['crossover_hz'] / row['g1_pole'] for row in by_point.values()):5.2f}"
             f" {top['nulling_ohm'] / 1e3:7.2f}")
+    margins = window_margins({row["corner"]: row["iout"] for row in rows if row["point"] == "top"})
+    lines.append(f"Iout at the top is {margins['low'][0] * 1e6:.1f} uA inside the window's bottom at"
+                 f" {margins['low'][1]} and {margins['high'][0] * 1e6:.1f} uA inside its top at {margins['high'][1]}")
     return "\n".join(lines)
 
 
