@@ -2,7 +2,7 @@ PYTHON ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
 CONFIG := signoff/vi_converter.toml
 BUILD := build
 
-.PHONY: all build netlists benches layouts characterisation signoff wire-rc unit test pending views clean
+.PHONY: all build netlists benches layouts characterisation signoff rings wire-rc unit test pending views clean
 
 all: build signoff
 
@@ -22,6 +22,10 @@ characterisation:
 
 signoff:
 	signoff run $(CONFIG)
+
+# the kit's deck does not ask for guard rings, so every built cell is held to the project's rule
+rings:
+	$(PYTHON) rules/guard_ring.py --cells rules/cells.toml $(BUILD)/gds
 
 # signoff simulates the extracted wiring at nominal sheet resistance at every corner, so the
 # mirror row is run again here with the wire resistance of the corner's extract style
@@ -50,7 +54,7 @@ pending:
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
-test: unit build signoff wire-rc pending
+test: unit build rings signoff wire-rc pending
 
 # refresh the committed copies of generated views after a change to a record
 views: netlists benches characterisation

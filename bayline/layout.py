@@ -1,4 +1,4 @@
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from bayline import magic, tech
@@ -56,10 +56,10 @@ class Label:
 
 # boxes are counted in grid steps, which are Magic's internal units under the kit's startup file
 class Layout:
-    def __init__(self, name, kind):
+    def __init__(self, name, kind=None):
         self.name = name
         self.kind = kind
-        self.layers = tech.DEVICES[kind]
+        self.layers = tech.DEVICES[kind] if kind else {}
         self.boxes = {}
         self.labels = []
         self.fingers = []
@@ -73,10 +73,15 @@ class Layout:
         self.boxes.setdefault(layer, []).append((x0, y0, x1, y1))
 
     def paint_order(self):
-        names = self.layers
-        order = [names["well"], names["diff"], names["tap"], names["gate"], POLY, LI, METAL1,
-                 METAL2, names["contact"], names["tap_contact"], POLY_CONTACT, MCON, VIA1]
-        return [layer for layer in order if layer and layer in self.boxes]
+        kinds = tech.DEVICES.values()
+        order = [kind[name] for name in ("well", "diff", "tap", "gate") for kind in kinds]
+        order += [POLY, LI, METAL1, METAL2]
+        order += [kind[name] for name in ("contact", "tap_contact") for kind in kinds]
+        order += [POLY_CONTACT, MCON, VIA1]
+        unknown = sorted(set(self.boxes) - set(order))
+        if unknown:
+            raise ValueError(f"{self.name}: no paint order for {', '.join(unknown)}")
+        return [layer for layer in dict.fromkeys(order) if layer and layer in self.boxes]
 
     def extent(self):
         every = [box for boxes in self.boxes.values() for box in boxes]
@@ -106,6 +111,25 @@ class Layout:
         if not chosen:
             raise ValueError(f"no finger of device {device}")
         return (sum(x for x, _ in chosen) / len(chosen), sum(y for _, y in chosen) / len(chosen))
+
+    def place(self, other, x, y):
+        """Paints another layout into this one with its lower left corner at (x, y) in grid
+        steps, and returns the shift. Its fingers come along, its labels do not."""
+        x0, y0, _, _ = other.extent()
+        dx, dy = x - x0, y - y0
+        for layer, boxes in other.boxes.items():
+            for box in boxes:
+                self.add(layer, box[0] + dx, box[1] + dy, box[2] + dx, box[3] + dy)
+        for finger in other.fingers:
+            self.fingers.append(replace(finger, x0=finger.x0 + dx, x1=finger.x1 + dx,
+                                        y0=finger.y0 + dy, y1=finger.y1 + dy))
+        return dx, dy
+
+    def port(self, net):
+        found = [label for label in self.labels if label.net == net]
+        if len(found) != 1:
+            raise ValueError(f"{self.name} has {len(found)} ports named {net}")
+        return found[0]
 
     def tcl(self, gds_path=None, mag_dir="."):
         text = [magic.new_cell(self.name)]
@@ -242,30 +266,51 @@ def orient(pattern, terminals, rail):
         return (drain, source) if drain_left else (source, drain)
 
     # most shared regions first, then most shared drains
+    def junction(i, state, previous):
+        shared = sides(i - 1, previous)[1] == sides(i, state)[0]
+        drains = shared and nets[i][2] and nets[i - 1][2] and state and not previous
+        return (int(shared), int(bool(drains)))
+
+    def add(*totals):
+        return tuple(sum(values) for values in zip(*totals))
+
     scores = [{False: (0, 0), True: (0, 0)}]
     back = [{}]
     for i in range(1, len(nets)):
         scores.append({})
         back.append({})
         for state in (False, True):
-            left = sides(i, state)[0]
-            best = None
-            for previous in (False, True):
-                right = sides(i - 1, previous)[1]
-                shared = right == left
-                drains = shared and nets[i][2] and nets[i - 1][2] and state and not previous
-                total = scores[i - 1][previous]
-                total = (total[0] + shared, total[1] + drains)
-                if best is None or total > best[0]:
-                    best = (total, previous)
+            best = max(((add(scores[i - 1][previous], junction(i, state, previous)), previous)
+                        for previous in (False, True)), key=lambda option: option[0])
             scores[i][state], back[i][state] = best
 
+    def path(last, state):
+        chosen = [state]
+        for i in range(last, 0, -1):
+            state = back[i][state]
+            chosen.append(state)
+        return chosen[::-1]
+
     state = max((False, True), key=lambda option: scores[-1][option])
-    chosen = [state]
-    for i in range(len(nets) - 1, 0, -1):
-        state = back[i][state]
-        chosen.append(state)
-    return chosen[::-1]
+    best = scores[-1][state]
+    chosen = path(len(nets) - 1, state)
+
+    # a palindrome takes a mirror-image orientation where it shares as much, so that
+    # devices placed about the centre keep one centroid
+    count = len(nets)
+    half = count // 2
+    if count < 3 or pattern != pattern[::-1]:
+        return chosen
+    options = []
+    for state in (False, True):
+        middles = [None] if count % 2 == 0 else [False, True]
+        for middle in middles:
+            left = path(half - 1, state)
+            full = left + ([] if middle is None else [middle]) + [not value for value in left[::-1]]
+            total = add(*(junction(i, full[i], full[i - 1]) for i in range(1, count)))
+            options.append((total, full))
+    total, mirrored = max(options, key=lambda option: option[0])
+    return mirrored if total >= best else chosen
 
 
 def place_row(pattern, terminals, rail, sizes):

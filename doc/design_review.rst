@@ -159,8 +159,11 @@ exists. The table keeps the cases that held.
      - The ring rule traces each ring to the block's supply pin through
        metal, vias and contacts alone, never through substrate or well, with a
        test in which that wire is missing.
-     - rules/guard_ring.py and its tests. Not built yet
-       (``project:review:S3``).
+     - The ring rule traces every contact of each ring to the cell's
+       declared body net through metal, vias and contacts (Guard-ring rule).
+       Its test in which VSS is labelled on a second p-tap ring with no
+       metal between the two fails with "wired to no port through metal".
+       ``make rings`` runs on every built cell in ``make test``.
 
 Review of the output mirror
 ---------------------------
@@ -285,8 +288,8 @@ and VBIAS at 2.45 V, 2.6 V and 2.8 V for −30 °C, 27 °C and 130 °C).
        p-tap ring on VSS.
      - serious
      - Each cell declares its body net, and the rule traces the ring to it.
-     - A ring-rule case with an isolated well tied to a declared bias pin
-       (``project:review:T5``).
+     - Ring-rule cases with an isolated well: tied to its declared bias pin
+       it passes, tied to another pin it fails (Guard-ring rule).
    * - T6
      - The mismatch supply row leaves 5.4 µA against a 3σ of about 4.75 µA,
        so a good design fails on about 15 % of seeds.

@@ -191,6 +191,58 @@ VDD from 0 V to the corner's value in 10 µs ended within 0.001 % of the
 operating point at all seven corners. At 3.0 V it gave 2.370 V to 2.785 V
 over the corners.
 
+The drawn generator
+-------------------
+
+The library draws the chosen generator as the vbias_generator cell (Core
+and generator cells), and VBIAS on its extracted netlist was compared with
+the schematic at the seven corners. The figures come from
+``signoff sim signoff/vi_converter.toml vbias --corner C``, run once with
+``--schematic`` and once without at each corner, on the commit that adds the
+cell, and are read from each run's log to ten digits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - tt −30 °C
+     - tt 130 °C
+     - ss −30 °C
+     - ss 130 °C
+     - ff −30 °C
+     - ff 130 °C
+   * - Schematic (V)
+     - 2.6303
+     - 2.4236
+     - 2.9532
+     - 2.4637
+     - 2.7852
+     - 2.3817
+     - 2.9439
+   * - Extracted (V)
+     - 2.6314
+     - 2.4248
+     - 2.9537
+     - 2.4649
+     - 2.7852
+     - 2.3828
+     - 2.9450
+   * - Difference (mV)
+     - +1.14
+     - +1.15
+     - +0.53
+     - +1.13
+     - +0.01
+     - +1.15
+     - +1.11
+
+The extracted VBIAS lies at most 1.15 mV above the schematic (tt −30 °C,
+and 1.15 mV at ff −30 °C), 0.05 % of VBIAS. At ss 130 °C, where P10 is out
+of saturation, the two agree within 0.01 mV. The schematic column equals the
+generator table of the study (views/vbias.csv) to the fourth decimal at every
+corner.
+
 Compensation and supply
 -----------------------
 

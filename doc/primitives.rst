@@ -46,7 +46,10 @@ Array
 
 One or two rows of fingers of one device, with dummies at both ends of every
 row. Adjacent fingers share a diffusion where the nets of the touching sides
-agree, and the diffusion is broken where they differ.
+agree, and the diffusion is broken where they differ. A row that reads the
+same from both ends is drawn as its own mirror image whenever that shares as
+many diffusions as the best orientation, so that devices placed symmetrically
+about the middle keep one centroid (N1 and N2 in ``DABBAD``).
 
 .. list-table::
    :header-rows: 1
@@ -120,12 +123,10 @@ around PMOS, p tap around NMOS. It is the only body contact of the devices
 inside it. An array draws its own ring, and ``GuardRing`` draws one alone
 around a given inner size.
 
-The ring rule, rules/guard_ring.py, will check every listed cell's GDS. A
-ring passes only when it is closed, contacted, of the type that matches the
-devices inside, and joined to the block's supply pin through metal, vias and
-contacts alone. A path through the substrate or a well does not count,
-because Magic extracts the substrate as one node and LVS would accept a ring
-whose wire to VSS is missing. The rule is not built yet.
+The ring rule checks every built cell's GDS (Guard-ring rule). A ring passes
+only when it is closed, contacted, of the type that matches the devices
+inside, and joined to the body net that the cell declares through metal, vias
+and contacts alone.
 
 .. list-table::
    :header-rows: 1
@@ -150,7 +151,7 @@ Output mirror cell
 ------------------
 
 ``blocks.vi_converter.design.output_mirror()`` holds P3 to P7 of the
-converter in one row, ``DEFAABBCCBBAAFED``, on a 5 µm by 5.5 µm PMOS finger.
+converter in one row, ``DEFAABBCBBAAFED``, on a 5 µm by 5.5 µm PMOS finger.
 
 .. list-table::
    :header-rows: 1
@@ -162,7 +163,7 @@ converter in one row, ``DEFAABBCCBBAAFED``, on a 5 µm by 5.5 µm PMOS finger.
      - Gate
    * - P3
      - C
-     - 2
+     - 1
      - G1
      - G1
    * - P4
@@ -204,3 +205,13 @@ P6 and P7.
      - gate and drain of P6, from the drain of N2
    * - IOUT
      - drains of P5 and P7, the output
+
+Cells of several arrays
+-----------------------
+
+``Layout.place(other, x, y)`` paints a drawn array into a larger cell with
+its lower left corner at (x, y), so that a cell can hold arrays of both
+device kinds, each in its own ring. Only the geometry and the fingers are
+copied. The larger cell labels its own ports, because a port label of a part
+would name a net that the cell may wire differently. The VBIAS generator is
+built this way (Core and generator cells).

@@ -254,3 +254,21 @@ def test_label_sits_at_the_strap_nearest_the_drain_centroid():
 def test_label_of_a_gate_only_bus_is_centred():
     assert layout.label_x(None, 0, 1000, 20) == 490
     assert layout.label_x([], -500, 500, 20) == -10
+
+
+def test_palindrome_takes_the_mirror_image():
+    terminals = {"A": dict(d="D1", g="VB", s="VSS"), "B": dict(d="G2", g="VIN", s="VSS")}
+    states = layout.orient("DABBAD", terminals, "VSS")
+    assert states == [not state for state in states[::-1]]
+    # one diffusion break between each N1 finger and the N2 pair, as in the best orientation
+    fingers, _, segments, _ = layout.place_row("DABBAD", terminals, "VSS", layout.Sizes("nfet", 278, 700))
+    assert len(segments) == 3
+
+
+def test_palindrome_keeps_the_best_orientation_when_the_mirror_shares_less():
+    # a mirrored row would share one region, the best shares two
+    terminals = {"A": dict(d="N1", g="G", s="N2"), "B": dict(d="N2", g="G", s="N1")}
+    states = layout.orient("DABAD", terminals, "VSS")
+    fingers, _, segments, _ = layout.place_row("DABAD", terminals, "VSS", layout.Sizes("nfet", 278, 700))
+    assert len(segments) == 3
+    assert states != [not state for state in states[::-1]]

@@ -21,7 +21,7 @@ WORKERS = os.cpu_count() or 1
 
 
 def cells():
-    return [design.output_mirror()]
+    return [design.output_mirror(), design.core_array(), generator.GeneratorCell()]
 
 
 def bench_environment():
@@ -46,6 +46,8 @@ def benches(out):
         currents, drains = design.mirror_bias(point)
         text = environment.get_template(f"{name}.sp").render(currents=currents, drains=drains)
         write(out / "benches" / f"{name}.sp", text)
+    text = environment.get_template("vbias.sp").render(ibias=spice.number(design.IBIAS))
+    write(out / "benches" / "vbias.sp", text)
     review(out)
 
 

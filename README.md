@@ -13,7 +13,7 @@ from these primitives.
 A fresh clone needs two commands:
 
     make        # builds the converter's netlists and layouts, then runs signoff run signoff/vi_converter.toml
-    make test   # unit tests, the same build, the whole signoff run and the wire RC check, then prints signoff/pending
+    make test   # unit tests, the same build, the ring rule, the whole signoff run and the wire RC check, then prints signoff/pending
 
 Three schematic studies run outside `make test`:
 
@@ -33,7 +33,8 @@ its test extra into it and calls `make test`.
 | `signoff` | the project's sign-off: DRC, LVS, extraction and the specification table |
 | ngspice | characterisation benches and the sign-off benches |
 | Magic | drawing the cells from the generated Tcl, and writing GDS |
-| netgen, KLayout | run by `signoff` |
+| netgen | run by `signoff` |
+| KLayout | run by `signoff`, and its Python module (`klayout` on PyPI) runs the ring rule |
 | the sky130A kit in `$PDK_ROOT` | models, Magic technology and DRC decks |
 
 `signoff` is a tool that the project needs. Its last line is the verdict, and
@@ -46,11 +47,12 @@ failing item is listed in signoff/pending, which `make test` prints.
 |---|---|
 | `bayline/` | the library: `tech` (layout rules), `magic` (Tcl writer), `layout` (geometry), `spice` (templates and the ngspice runner), `measure` (figures from simulation data), `primitives/` |
 | `bayline/templates/` | Jinja2 SPICE templates, a subcircuit and a bench for each primitive |
-| `blocks/vi_converter/` | `design.py` (records, operating point, Ires and G), `generator.py` (the VBIAS generator's decks), `build.py` (netlists, benches, layouts and the VBIAS and device tables into build/), `study.py`, `loop.py` and `core.py` (schematic studies) |
+| `blocks/vi_converter/` | `design.py` (records, operating point, Ires and G), `generator.py` (the VBIAS generator's cell and decks), `build.py` (netlists, benches, layouts and the VBIAS and device tables into build/), `study.py`, `loop.py` and `core.py` (schematic studies) |
 | `benches/` | sign-off decks, rendered from `blocks/vi_converter/templates/` and committed by `make views` |
 | `views/` | rendered netlists, the VBIAS table and the device characterisation table, committed, each naming its generator |
 | `signoff/` | configuration, the locked limits and the pending list |
-| `doc/` | primitives, the output mirror, device characterisation and the loop bench, the operating-point study, design review table |
-| `tests/` | pytest, with own inputs in `tests/cases/` and files from elsewhere in `tests/fixtures/` |
+| `rules/` | the guard-ring rule (KLayout Python) and the list of cells with their body nets, run by `make rings` |
+| `doc/` | primitives, the output mirror, the core and generator cells, the guard-ring rule, device characterisation and the loop bench, the operating-point study, design review table |
+| `tests/` | pytest, with own inputs in `tests/cases/`, files from elsewhere in `tests/fixtures/` and the patches of signoff's faults in `tests/faults/` |
 
 Everything built goes to `build/`, which git ignores.
