@@ -116,4 +116,20 @@ The vbias bench (benches/vbias.sp) sinks 10 µA from BIAS, holds TAIL at 0 V
 as the generator's table in the study does, and prints ``vbias_v``,
 ``idd_ua`` and ``tail_ua``. It has no row in the specification. VBIAS on the
 extracted cell against the schematic is given in the operating-point study
-(The drawn generator).
+(The drawn generator). In the converter TAIL sits near 2.6 V at ss −30 °C on
+3.0 V, where P9 then has 0.40 V across it and gives about 5 % less than
+``tail_ua`` (review W8 in the design review table).
+
+Area
+----
+
+The three cells take 1574 µm² together. The plan's budget gave the N1/N2
+array and the generator about 300 µm² and counted P8 to P10 in the
+amplifier's 400 µm². P8 to P10 alone take 415 µm², and N6 takes 184 µm², of
+which its two 20 µm dummies are about two thirds. Stacking the 63 µm diode
+under the 89 µm mirror leaves about 180 µm² empty beside the diode, where the
+converter's floorplan can place N5 or the nulling device. With 15 % for
+wiring the three cells come to about 1810 µm², which leaves about 1030 µm²
+before wiring for the rest of the amplifier under the 3000 µm² area row.
+A mirror of 5:1:3 fingers would roughly halve P8 to P10, but P10's headroom
+sets VBIAS at ss 130 °C, so that needs the operating-point study again.

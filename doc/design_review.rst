@@ -426,3 +426,117 @@ fixes were then made and run in the study.
        rises (U3).
      - The study's trade table, which runs the 1/1.3 device at VDD, 2.5/1
        and 3.5/1 against the chosen 3/1.
+
+Review of the drawn core cells and the ring rule
+------------------------------------------------
+
+The N1/N2 array, the VBIAS generator cell and the ring rule were worked
+through by one reviewer with no part in them, given the plan and the change.
+The reviewer built the cells, ran DRC, LVS and extraction, simulated the
+generator bench on the extracted cell at ss 130 °C (also with 30 mismatch
+samples and at 3.0 V, 3.3 V and 3.6 V), ran small decks of its own on the
+extracted generator and core, and put 19 drawn GDS cases through the rule.
+It did not run ``make test``, the faults check or DRC and LVS on its drawn
+cases. W1 to W4 were fixed in the rule, with a test for each, and W5 and
+W10 found nothing to fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - An NMOS in a p-tap ring with a VSS label on the ring's metal and a
+       second VSS label on a separate bus, with no metal between them,
+       passed. The library labels VSS on the ring itself, so a top cell with
+       two VSS pins that only the substrate joins would pass with no wire to
+       VSS, which is case S3 again.
+     - serious
+     - Every port name must label exactly one net.
+     - The rule's test with a second VSS pin, which fails with "port VSS
+       labels 2 nets that no metal joins".
+   * - W2
+     - A 92 µm by 5 µm p-tap ring with contacts only in two opposite corners
+       passed, because the corners counted for both sides. The middle of an
+       89 µm side is then about 10 kΩ from a contact through the tap.
+     - minor
+     - The sides are taken without their corners, and no stretch of a side
+       longer than 1 µm may be without a contact.
+     - The rule's tests with contacts only in the corners, and with 0.95 µm
+       (passes) and 1.05 µm (fails) without a contact.
+   * - W3
+     - A p-tap ring on the substrate outside the deep n-well, a device
+       across the deep n-well's edge, and a deep n-well with no tie all
+       passed.
+     - minor
+     - A device in a deep n-well must lie wholly in it, its p-tap ring must
+       lie in the same deep n-well, and a closed n-tap ring on the deep
+       n-well must reach the declared ``deep_nwell`` net.
+     - The rule's three tests of these cases, and the isolated well that
+       passes with its deep n-well tied to VDD.
+   * - W4
+     - An n-tap ring on an n-well of its own around a PMOS on another
+       n-well, and a p-tap ring drawn inside an n-well around an NMOS,
+       passed.
+     - minor
+     - An n-tap ring must lie in the n-well that holds its devices, and a
+       p-tap ring must touch no n-well.
+     - The rule's two tests of these cases.
+   * - W5
+     - A ring closed only in metal, an n-tap ring out of its well, a
+       diffusion running into the ring and labels only in a subcell all
+       failed, and a diffusion butting the ring, two nested rings on VSS
+       and a hierarchical GDS with labels in the top cell passed, as they
+       should. With the fault's patch applied by hand, ``make rings``
+       failed with "is not enclosed by a closed n-tap ring". The output
+       mirror's GDS is the same as before the change to ``orient()``.
+     - none
+     - None.
+     - The fault ``missing_guard_ring`` in every signoff run.
+   * - W6
+     - VBIAS at ss 130 °C on 3.0 V is 2.7852 V on the extracted cell, 14.8 mV
+       inside the headroom budget, and 2.7775 V to 2.7885 V over 30 samples
+       (σ 2.42 mV), but no check holds it.
+     - minor
+     - Kept as a listed weakness until ``make check-design`` holds it.
+     - ``project:weakness:vbias_headroom``.
+   * - W7
+     - VBIAS follows VDD at ss 130 °C, where P10 leaves saturation: 2.785 V,
+       2.985 V and 3.065 V at 3.0 V, 3.3 V and 3.6 V on the extracted cell.
+       Iout of the extracted core at the span top moved by about 35 µA/V,
+       about 40 times the line-sensitivity stretch row.
+     - minor
+     - The schematic core moved by 35.0 µA/V at ss 130 °C and 2.4 µA/V at
+       ss −30 °C in a run of the project's own, so the stretch row cannot be
+       met with this generator at either corner. The row needs a feed that
+       does not follow VDD.
+     - ``project:stretch:line_sensitivity`` with these figures.
+   * - W8
+     - The vbias bench holds TAIL at 0 V. With the pair P1/P2 on the
+       extracted TAIL at VIN 1.25 V, ss −30 °C on 3.0 V, TAIL sat at 2.598 V
+       and P9 gave 1.944 µA against 2.049 µA in the bench.
+     - minor
+     - Kept, because VBIAS does not depend on TAIL. Core and generator
+       cells (VBIAS generator) states the difference.
+     - Core and generator cells.
+   * - W9
+     - The N1/N2 array (97.9 µm²) and the generator (781.4 µm²) are well
+       over the plan's 300 µm² for both, and P8 to P10 alone take more than
+       the amplifier's budget in which they used to be counted.
+     - minor
+     - Kept. Core and generator cells (Area) gives the new estimate, about
+       1030 µm² left before wiring for the rest of the amplifier, and the
+       room beside the diode that the floorplan can use.
+     - ``spec:area`` on the converter.
+   * - W10
+     - The VBIAS wire is at most about 224 Ω to each P10 drain, VBIAS ripple
+       from N1's gate to drain coupling under the 1 MHz triangle was
+       0.66 mV (0.037 % of I1) at ff −30 °C, and the generator draws
+       18.06 µA at ff −30 °C on 3.6 V.
+     - none
+     - None.
+     - None.

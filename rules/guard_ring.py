@@ -43,7 +43,13 @@ PLACES = {
     "isolated": ("p-tap", "nfet"),
     "nwell": ("n-tap", "pfet"),
 }
-SIDES = ("bottom", "right", "top", "left")
+ARTICLE = {"n-tap": "an", "p-tap": "a"}
+# nets a cell can declare: one for each place, and the tie of a deep n-well
+DECLARED = list(PLACES) + ["deep_nwell"]
+
+# the library fills every side of a ring with contacts at the kit's least pitch, so a
+# longer stretch without one is a contact strip left out or cut
+CONTACT_STRETCH = 1.0
 
 
 class RuleError(Exception):
@@ -126,21 +132,39 @@ def holes_around(ring, region):
 
 
 def sides(ring, hole):
+    """The four sides of a ring without its corners, each with the axis it runs along."""
     outer, inner = ring.bbox(), hole.bbox()
-    boxes = {"bottom": db.Box(outer.left, outer.bottom, outer.right, inner.bottom),
-             "right": db.Box(inner.right, outer.bottom, outer.right, outer.top),
-             "top": db.Box(outer.left, inner.top, outer.right, outer.top),
-             "left": db.Box(outer.left, outer.bottom, inner.left, outer.top)}
-    return {side: db.Region(ring) & db.Region(box) for side, box in boxes.items()}
+    boxes = {"bottom": (db.Box(inner.left, outer.bottom, inner.right, inner.bottom), 0),
+             "right": (db.Box(inner.right, inner.bottom, outer.right, inner.top), 1),
+             "top": (db.Box(inner.left, inner.top, inner.right, outer.top), 0),
+             "left": (db.Box(outer.left, inner.bottom, inner.left, inner.top), 1)}
+    return {side: (db.Region(ring) & db.Region(box), box, axis) for side, (box, axis) in boxes.items()}
+
+
+def longest_stretch(cuts, box, axis):
+    """Longest stretch of a side, along its axis, that no contact covers."""
+    low, high = (box.left, box.right) if axis == 0 else (box.bottom, box.top)
+    spans = sorted((cut.bbox().left, cut.bbox().right) if axis == 0 else (cut.bbox().bottom, cut.bbox().top)
+                   for cut in cuts.each())
+    longest, reached = 0, low
+    for start, end in spans:
+        longest = max(longest, start - reached)
+        reached = max(reached, end)
+    return max(longest, high - reached)
 
 
 def check_ring(cell, ring, hole, ring_kind, body, subject, ports):
     contacts = cell.region("licon").interacting(db.Region(ring))
-    bare = [side for side, strip in sides(ring, hole).items() if contacts.interacting(strip).is_empty()]
     failures = []
-    if bare:
-        failures.append(f"the {ring_kind} ring around {subject} has no contact on its "
-                        f"{', '.join(bare)} side")
+    for side, (strip, box, axis) in sides(ring, hole).items():
+        cuts = contacts.interacting(strip)
+        if cuts.is_empty():
+            failures.append(f"the {ring_kind} ring around {subject} has no contact on its {side} side")
+            continue
+        stretch = longest_stretch(cuts, box, axis) * cell.dbu
+        if stretch > CONTACT_STRETCH + 1e-9:
+            failures.append(f"the {ring_kind} ring around {subject} has {stretch:.2f} um without a contact "
+                            f"on its {side} side, more than {CONTACT_STRETCH:g} um")
 
     # every contact of the ring must reach the body net
     astray = {}
@@ -163,12 +187,37 @@ def check_ring(cell, ring, hole, ring_kind, body, subject, ports):
     return failures
 
 
+def enclosing(polygons, region):
+    """The polygon of a merged layer that holds the whole of a region, or None."""
+    for polygon in polygons.each():
+        if region.not_inside(db.Region(polygon)).is_empty():
+            return db.Region(polygon)
+    return None
+
+
+def rings_around(cell, taps, ring_kind, device, subject, explain=True):
+    """Closed rings of one kind around a device region, or a failure that says why
+    there is none."""
+    alone = db.Region(device)
+    rings = [(ring, hole) for ring in taps[ring_kind].each() for hole in holes_around(ring, alone)]
+    if rings:
+        return rings, None
+    other = "p-tap" if ring_kind == "n-tap" else "n-tap"
+    reason = ""
+    if explain and any(holes_around(ring, alone) for ring in taps[other].each()):
+        reason = f": it sits in {ARTICLE[other]} {other} ring"
+    elif explain and any(device.bbox().inside(ring.bbox()) for ring in taps[ring_kind].each()):
+        reason = f": the {ring_kind} around it is open"
+    return [], f"{subject} is not enclosed by a closed {ring_kind} ring{reason}"
+
+
 def check(path, name, bodies):
     """Failures of the ring rule on one cell, given the body net that the cell declares
-    for each place a device can sit (substrate, nwell, isolated)."""
-    unknown = sorted(set(bodies) - set(PLACES))
+    for each place a device can sit (substrate, nwell, isolated) and for the tie of a
+    deep n-well (deep_nwell)."""
+    unknown = sorted(set(bodies) - set(DECLARED))
     if unknown:
-        raise RuleError(f"{name}: unknown device places {', '.join(unknown)} (known: {', '.join(PLACES)})")
+        raise RuleError(f"{name}: unknown device places {', '.join(unknown)} (known: {', '.join(DECLARED)})")
     cell = Cell(path, name)
 
     gates = cell.region("poly") & cell.region("diff")
@@ -177,6 +226,7 @@ def check(path, name, bodies):
     if devices.is_empty():
         return [f"{name}: holds no thick-oxide device, so no ring can be checked"]
 
+    # a port is one net, or two pins that only the substrate joins would pass as one
     cell.nets()
     ports = {}
     failures = []
@@ -186,48 +236,70 @@ def check(path, name, bodies):
             failures.append(f"{name}: port {net} at {cell.where(db.Box(point, point))} lies on no {conductor}")
             continue
         ports.setdefault(net, set()).add(found)
+    for net, found in sorted(ports.items()):
+        if len(found) > 1:
+            failures.append(f"{name}: port {net} labels {len(found)} nets that no metal joins")
 
     nwell, dnwell = cell.region("nwell"), cell.region("dnwell")
     taps = {"n-tap": cell.region("tap") & cell.region("nsdm"), "p-tap": cell.region("tap") & cell.region("psdm")}
     for device in devices.each():
         alone = db.Region(device)
+        where = cell.where(device.bbox())
+        well = deep = None
         if not alone.interacting(nwell).is_empty():
-            if not alone.not_inside(nwell).is_empty():
-                failures.append(f"{name}: device region at {cell.where(device.bbox())} straddles an n-well edge")
+            well = enclosing(nwell, alone)
+            if well is None:
+                failures.append(f"{name}: device region at {where} straddles an n-well edge")
                 continue
             place = "nwell"
         elif not alone.interacting(dnwell).is_empty():
+            deep = enclosing(dnwell, alone)
+            if deep is None:
+                failures.append(f"{name}: device region at {where} straddles a deep n-well edge")
+                continue
             place = "isolated"
         else:
             place = "substrate"
         ring_kind, kind = PLACES[place]
-        subject = f"the {kind} region at {cell.where(device.bbox())}"
-        body = bodies.get(place)
-        if body is None:
-            failures.append(f"{name}: declares no body net for devices in the {place}, so {subject} "
-                            f"cannot be traced")
-            continue
-        if body not in ports:
-            failures.append(f"{name}: its declared body net {body} is no port of the cell")
-            continue
+        subject = f"the {kind} region at {where}"
 
-        rings = [(ring, hole) for ring in taps[ring_kind].each() for hole in holes_around(ring, alone)]
-        if not rings:
-            other = "p-tap" if ring_kind == "n-tap" else "n-tap"
-            reason = ""
-            if any(holes_around(ring, alone) for ring in taps[other].each()):
-                reason = f": it sits in an {other} ring"
-            elif any(device.bbox().inside(ring.bbox()) for ring in taps[ring_kind].each()):
-                reason = f": the {ring_kind} around it is open"
-            failures.append(f"{name}: {subject} is not enclosed by a closed {ring_kind} ring{reason}")
-            continue
-        for ring, hole in rings:
-            if ring_kind == "n-tap" and not db.Region(ring).not_inside(nwell).is_empty():
-                failures.append(f"{name}: the n-tap ring around {subject} leaves the n-well")
+        needed = [(place, ring_kind, subject)]
+        if place == "isolated":
+            needed.append(("deep_nwell", "n-tap", f"the deep n-well around {subject}"))
+        for declared, ring_kind, around in needed:
+            body = bodies.get(declared)
+            if body is None:
+                failures.append(f"{name}: declares no {declared} net, so {around} cannot be traced")
                 continue
-            failures += [f"{name}: {text}" for text in
-                         check_ring(cell, ring, hole, ring_kind, body, subject, ports)]
+            if body not in ports:
+                failures.append(f"{name}: its declared {declared} net {body} is no port of the cell")
+                continue
+            rings, missing = rings_around(cell, taps, ring_kind, device, around,
+                                          explain=declared != "deep_nwell")
+            if missing:
+                failures.append(f"{name}: {missing}")
+            for ring, hole in rings:
+                failures += [f"{name}: {text}" for text in
+                             placement(ring, ring_kind, declared, around, well, deep, nwell)]
+                failures += [f"{name}: {text}" for text in
+                             check_ring(cell, ring, hole, ring_kind, body, around, ports)]
     return list(dict.fromkeys(failures))
+
+
+def placement(ring, ring_kind, declared, subject, well, deep, nwell):
+    """A ring must sit in the well of the devices it ties: an n-tap ring in their own
+    n-well, a p-tap ring out of every n-well, and that of an isolated p-well inside its
+    deep n-well."""
+    region = db.Region(ring)
+    if declared == "nwell" and not region.not_inside(well).is_empty():
+        return [f"the n-tap ring around {subject} does not lie in the n-well of its devices"]
+    if declared == "deep_nwell" and not region.not_inside(nwell).is_empty():
+        return [f"the n-tap ring around {subject} does not lie in an n-well"]
+    if ring_kind == "p-tap" and not region.interacting(nwell).is_empty():
+        return [f"the p-tap ring around {subject} lies in an n-well"]
+    if declared == "isolated" and not region.not_inside(deep).is_empty():
+        return [f"the p-tap ring around {subject} leaves its deep n-well"]
+    return []
 
 
 def load_list(path):

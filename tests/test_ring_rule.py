@@ -41,9 +41,10 @@ class Drawing:
         self.box("poly", x + 1.5, y - 0.5, x + 2.5, y + 2.5)
         self.box("hvi", x - 0.5, y - 0.5, x + 4.5, y + 2.5)
 
-    def ring(self, kind, x0, y0, x1, y1, gap=None, bare=(), metal=True):
+    def ring(self, kind, x0, y0, x1, y1, gap=None, bare=(), metal=True, right_cuts=None, corners=False):
         """A tap ring of outline (x0, y0, x1, y1), with an optional gap of that many um
-        cut through every layer of its right side, and no contacts on the bare sides."""
+        cut through every layer of its right side, no contacts on the bare sides, the
+        right side's contacts at the given heights, or contacts only in the corners."""
         implant = "psdm" if kind == "p-tap" else "nsdm"
         w = WIDTH
         strips = {"bottom": (x0, y0, x1, y0 + w), "top": (x0, y1 - w, x1, y1),
@@ -57,8 +58,16 @@ class Drawing:
         for strip in strips.values():
             for layer in layers:
                 self.box(layer, *strip)
+        if corners:
+            for x, y in [(x0, y0), (x1 - w, y0), (x0, y1 - w), (x1 - w, y1 - w)]:
+                self.cuts((x, y, x + w, y + w), metal)
+            return
         for side, strip in strips.items():
             if side.split("_")[0] in bare:
+                continue
+            if side == "right" and right_cuts is not None:
+                for y in right_cuts:
+                    self.cuts((strip[0], y, strip[2], y + CUT), metal)
                 continue
             self.cuts(strip, metal)
 
@@ -66,9 +75,10 @@ class Drawing:
         x0, y0, x1, y1 = strip
         horizontal = x1 - x0 >= y1 - y0
         length = (x1 - x0) if horizontal else (y1 - y0)
-        count = max(1, int((length - 2 * 0.1 - CUT) // PITCH) + 1)
+        margin = min(0.1, (length - CUT) / 2)
+        count = max(1, int((length - 2 * margin - CUT) // PITCH) + 1)
         for i in range(count):
-            along = 0.1 + i * PITCH
+            along = margin + i * PITCH
             if horizontal:
                 cx, cy = x0 + along, (y0 + y1 - CUT) / 2
             else:
@@ -198,29 +208,126 @@ def test_contacts_cut_off_from_the_body_net_fail(tmp_path):
          "not VSS, the first at (-1.25, -0.82) um")
 
 
-def isolated_well(wired):
-    drawing = nmos_in_ring()
-    drawing.box("dnwell", -3, -3, 7, 5)
-    drawing.label(wired, -1.25, 1.0)
-    drawing.box("met1", -4, 6, 8, 7)
-    drawing.label("VBN", 0, 6.5)
-    drawing.box("met1", -4, 8, 8, 9)
-    drawing.label("VBX", 0, 8.5)
+def isolated_well(wired, ring=(-1.5, -1.5, 5.5, 3.5), device=(0, 0), tied=True):
+    """An NMOS in a p-well over deep n-well. Its p-tap ring is wired on metal 2 to the
+    rail of one of two bias pins, and the n-tap ring over the deep n-well's edge to VDD."""
+    drawing = Drawing()
+    drawing.device("nfet", *device)
+    drawing.ring("p-tap", *ring)
+    drawing.box("dnwell", -4, -4, 8, 6)
+    if tied:
+        for box in [(-5, -5, 9, -3.5), (-5, 5.5, 9, 7), (-5, -3.5, -3.5, 5.5), (7.5, -3.5, 9, 5.5)]:
+            drawing.box("nwell", *box)
+        drawing.ring("n-tap", -4.5, -4.5, 8.5, 6.5)
+        drawing.label("VDD", -4.25, 1.0)
+    rails = {"VBN": 8, "VBX": 10}
+    for net, y in rails.items():
+        drawing.box("met1", -6, y, 10, y + 1)
+        drawing.label(net, 0, y + 0.5)
+    top = ring[3]
+    drawing.box("via", 1.92, top - 0.33, 2.08, top - 0.17)
+    drawing.box("met2", 1.8, top - 0.45, 2.2, rails[wired] + 0.6)
+    drawing.box("via", 1.92, rails[wired] + 0.42, 2.08, rails[wired] + 0.58)
     return drawing
 
 
+BIASED = {"isolated": "VBN", "deep_nwell": "VDD"}
+
+
 def test_isolated_well_on_its_declared_bias_pin_passes(tmp_path):
-    assert check(isolated_well("VBN"), tmp_path, {"isolated": "VBN"}) == []
+    assert check(isolated_well("VBN"), tmp_path, BIASED) == []
 
 
 def test_isolated_well_on_another_bias_pin_fails(tmp_path):
-    only(check(isolated_well("VBX"), tmp_path, {"isolated": "VBN"}),
+    only(check(isolated_well("VBX"), tmp_path, BIASED),
          "is wired to VBX through metal, not to its declared body net VBN")
 
 
 def test_isolated_well_needs_its_own_declaration(tmp_path):
-    only(check(isolated_well("VBN"), tmp_path, {"substrate": "VBN"}),
-         "declares no body net for devices in the isolated")
+    only(check(isolated_well("VBN"), tmp_path, {"substrate": "VBN", "deep_nwell": "VDD"}),
+         "declares no isolated net")
+
+
+def test_isolated_ring_outside_its_deep_n_well_fails(tmp_path):
+    drawing = isolated_well("VBN", ring=(-4.4, -4.4, 8.4, 6.4), tied=False)
+    failures = check(drawing, tmp_path, BIASED)
+    assert "cell: the p-tap ring around the nfet region at (2.00, 1.00) um leaves its deep n-well" in failures
+
+
+def test_device_across_the_deep_n_well_edge_fails(tmp_path):
+    only(check(isolated_well("VBN", ring=(4.5, -1.5, 11.5, 3.5), device=(6, 0), tied=False), tmp_path, BIASED),
+         "straddles a deep n-well edge")
+
+
+def test_untied_deep_n_well_fails(tmp_path):
+    failures = check(isolated_well("VBN", tied=False), tmp_path, dict(BIASED, deep_nwell="VBN"))
+    assert failures == ["cell: the deep n-well around the nfet region at (2.00, 1.00) um is not enclosed "
+                        "by a closed n-tap ring"]
+
+
+def test_port_on_two_nets_fails(tmp_path):
+    # a second VSS pin that only the substrate joins to the ring's
+    drawing = nmos_in_ring()
+    drawing.label("VSS", -1.25, 1.0)
+    drawing.box("met1", -3, -4, 7, -3)
+    drawing.label("VSS", 0, -3.5)
+    only(check(drawing, tmp_path, {"substrate": "VSS"}), "port VSS labels 2 nets that no metal joins")
+
+
+def test_contacts_only_in_the_corners_fail(tmp_path):
+    drawing = nmos_in_ring(corners=True)
+    drawing.label("VSS", -1.25, 1.0)
+    failures = check(drawing, tmp_path, {"substrate": "VSS"})
+    assert [failure.split()[-2] for failure in failures] == ["bottom", "right", "top", "left"]
+    only(failures, "has no contact on its")
+
+
+def cuts_with_gap(gap):
+    # the right side runs from -1.0 um to 3.0 um between the corners
+    lower = [-0.9 + 0.4 * i for i in range(4)]
+    start = lower[-1] + CUT + gap
+    upper = [start + 0.4 * i for i in range(10) if start + 0.4 * i + CUT <= 3.0]
+    return lower + upper
+
+
+@pytest.mark.parametrize("gap, passes", [(0.95, True), (1.05, False)])
+def test_longest_stretch_without_a_contact(tmp_path, gap, passes):
+    drawing = nmos_in_ring(right_cuts=cuts_with_gap(gap))
+    drawing.label("VSS", -1.25, 1.0)
+    failures = check(drawing, tmp_path, {"substrate": "VSS"})
+    if passes:
+        assert failures == []
+    else:
+        assert failures == ["cell: the p-tap ring around the nfet region at (2.00, 1.00) um has 1.05 um "
+                            "without a contact on its right side, more than 1 um"]
+
+
+def test_stretch_counts_the_ends_of_a_side():
+    from klayout.db import Box, Region
+    cuts = Region([Box(100, 0, 270, 10), Box(600, 0, 770, 10)])
+    assert rule.longest_stretch(cuts, Box(0, 0, 2000, 10), 0) == 1230
+    assert rule.longest_stretch(Region([Box(600, 0, 770, 10), Box(100, 0, 270, 10)]),
+                                Box(0, 0, 1000, 10), 0) == 330
+    assert rule.longest_stretch(Region([Box(0, 500, 10, 670)]), Box(0, 0, 10, 1000), 1) == 500
+
+
+def test_n_tap_ring_on_another_well_fails(tmp_path):
+    drawing = Drawing()
+    drawing.device("pfet", 0, 0)
+    drawing.box("nwell", -0.8, -0.8, 4.8, 2.8)
+    drawing.ring("n-tap", -1.5, -1.5, 5.5, 3.5)
+    for box in [(-2, -2, 6, -0.9), (-2, 2.9, 6, 4), (-2, -0.9, -0.9, 2.9), (4.9, -0.9, 6, 2.9)]:
+        drawing.box("nwell", *box)
+    drawing.label("VDD", -1.25, 1.0)
+    only(check(drawing, tmp_path, {"nwell": "VDD"}), "does not lie in the n-well of its devices")
+
+
+def test_p_tap_ring_in_an_n_well_fails(tmp_path):
+    drawing = nmos_in_ring()
+    for box in [(-2, -2, 6, -0.8), (-2, 2.8, 6, 4), (-2, -0.8, -0.8, 2.8), (4.8, -0.8, 6, 2.8)]:
+        drawing.box("nwell", *box)
+    drawing.label("VSS", -1.25, 1.0)
+    only(check(drawing, tmp_path, {"substrate": "VSS"}), "lies in an n-well")
 
 
 @pytest.mark.parametrize("good_first", [True, False])
@@ -247,7 +354,7 @@ def test_cell_without_thick_devices_fails(tmp_path):
 def test_declared_body_net_must_be_a_port(tmp_path):
     drawing = nmos_in_ring()
     drawing.label("GND", -1.25, 1.0)
-    only(check(drawing, tmp_path, {"substrate": "VSS"}), "declared body net VSS is no port")
+    only(check(drawing, tmp_path, {"substrate": "VSS"}), "declared substrate net VSS is no port")
 
 
 def test_garbled_gds_cannot_be_checked(tmp_path):
@@ -263,7 +370,7 @@ def test_missing_gds_and_missing_cell_cannot_be_checked(tmp_path):
     path = nmos_in_ring().write(tmp_path)
     with pytest.raises(rule.RuleError, match="no cell of that name"):
         rule.check(path, "other", {"substrate": "VSS"})
-    with pytest.raises(rule.RuleError, match="unknown device places"):
+    with pytest.raises(rule.RuleError, match="unknown device places pwell"):
         rule.check(path, "cell", {"pwell": "VSS"})
 
 
