@@ -23,6 +23,10 @@ Three schematic studies run outside `make test`:
 
 `WORKERS=N` sets how many ngspice runs go at once, each on one thread.
 
+`make rings` runs the guard-ring rule alone on the GDS files in build/gds, which
+`make layouts` writes. Every built cell must be listed with its body nets in
+rules/cells.toml.
+
 `.ci/run` creates a virtual environment in the clone, installs the package with
 its test extra into it and calls `make test`.
 
