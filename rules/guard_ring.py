@@ -95,12 +95,14 @@ class Cell:
         self.layout.flatten(top.cell_index(), -1, True)
         self.top = top
         self.dbu = self.layout.dbu
+        self.regions = {}
 
     def region(self, name):
-        index = self.layout.find_layer(*LAYERS[name])
-        if index is None:
-            return db.Region()
-        return db.Region(self.top.begin_shapes_rec(index)).merged()
+        if name not in self.regions:
+            index = self.layout.find_layer(*LAYERS[name])
+            shapes = db.Region() if index is None else db.Region(self.top.begin_shapes_rec(index))
+            self.regions[name] = shapes.merged()
+        return self.regions[name]
 
     def nets(self):
         iterator = db.RecursiveShapeIterator(self.layout, self.top, [])
@@ -245,21 +247,16 @@ def check(path, name, bodies):
     for device in devices.each():
         alone = db.Region(device)
         where = cell.where(device.bbox())
-        well = deep = None
-        if not alone.interacting(nwell).is_empty():
-            well = enclosing(nwell, alone)
-            if well is None:
-                failures.append(f"{name}: device region at {where} straddles an n-well edge")
-                continue
-            place = "nwell"
-        elif not alone.interacting(dnwell).is_empty():
-            deep = enclosing(dnwell, alone)
-            if deep is None:
-                failures.append(f"{name}: device region at {where} straddles a deep n-well edge")
-                continue
-            place = "isolated"
-        else:
-            place = "substrate"
+        # the well that holds the device, which its ring must sit in too
+        place, holder = "substrate", None
+        for wells, inside, edge in ((nwell, "nwell", "an n-well"), (dnwell, "isolated", "a deep n-well")):
+            if not alone.interacting(wells).is_empty():
+                place, holder = inside, enclosing(wells, alone)
+                if holder is None:
+                    failures.append(f"{name}: device region at {where} straddles {edge} edge")
+                break
+        if place != "substrate" and holder is None:
+            continue
         ring_kind, kind = PLACES[place]
         subject = f"the {kind} region at {where}"
 
@@ -280,24 +277,24 @@ def check(path, name, bodies):
                 failures.append(f"{name}: {missing}")
             for ring, hole in rings:
                 failures += [f"{name}: {text}" for text in
-                             placement(ring, ring_kind, declared, around, well, deep, nwell)]
+                             placement(ring, ring_kind, declared, around, holder, nwell)]
                 failures += [f"{name}: {text}" for text in
                              check_ring(cell, ring, hole, ring_kind, body, around, ports)]
     return list(dict.fromkeys(failures))
 
 
-def placement(ring, ring_kind, declared, subject, well, deep, nwell):
-    """A ring must sit in the well of the devices it ties: an n-tap ring in their own
-    n-well, a p-tap ring out of every n-well, and that of an isolated p-well inside its
-    deep n-well."""
+def placement(ring, ring_kind, declared, subject, holder, nwell):
+    """A ring must sit in the well that holds the devices it ties: an n-tap ring in their
+    own n-well, a p-tap ring out of every n-well, and that of an isolated p-well inside
+    its deep n-well."""
     region = db.Region(ring)
-    if declared == "nwell" and not region.not_inside(well).is_empty():
+    if declared == "nwell" and not region.not_inside(holder).is_empty():
         return [f"the n-tap ring around {subject} does not lie in the n-well of its devices"]
     if declared == "deep_nwell" and not region.not_inside(nwell).is_empty():
         return [f"the n-tap ring around {subject} does not lie in an n-well"]
     if ring_kind == "p-tap" and not region.interacting(nwell).is_empty():
         return [f"the p-tap ring around {subject} lies in an n-well"]
-    if declared == "isolated" and not region.not_inside(deep).is_empty():
+    if declared == "isolated" and not region.not_inside(holder).is_empty():
         return [f"the p-tap ring around {subject} leaves its deep n-well"]
     return []
 

@@ -410,18 +410,13 @@ def test_empty_folder_fails(tmp_path):
 
 @pytest.fixture(scope="module")
 def drawn_array(tmp_path_factory):
-    from bayline import magic
     folder = tmp_path_factory.mktemp("drawn")
     paths = {}
     for ring in (True, False):
         array = Array("pair", Device("nfet_g5v0d10v5", w=1.0, l=1.0), ["DABD"],
                       {"A": Terminal("N1", "X", "A", "VSS"), "B": Terminal("N2", "Y", "B", "VSS")},
                       ring=ring)
-        out = folder / ("ring" if ring else "bare")
-        out.mkdir()
-        gds = out / "pair.gds"
-        magic.run(array.layout().tcl(gds_path=str(gds), mag_dir=str(out)), out, expect=[gds])
-        paths[ring] = gds
+        paths[ring], _ = array.layout().build(folder / ("ring" if ring else "bare"))
     return paths
 
 
