@@ -12,6 +12,10 @@ MCON = "mcon"
 METAL1 = "metal1"
 VIA1 = "via1"
 METAL2 = "metal2"
+METAL3 = "metal3"
+MIMCAP = "mimcap"
+MIMCC = "mimcc"
+METAL4 = "metal4"
 
 
 def g(name):
@@ -75,9 +79,9 @@ class Layout:
     def paint_order(self):
         kinds = tech.DEVICES.values()
         order = [kind[name] for name in ("well", "diff", "tap", "gate") for kind in kinds]
-        order += [POLY, LI, METAL1, METAL2]
+        order += [POLY, LI, METAL1, METAL2, METAL3, MIMCAP, METAL4]
         order += [kind[name] for name in ("contact", "tap_contact") for kind in kinds]
-        order += [POLY_CONTACT, MCON, VIA1]
+        order += [POLY_CONTACT, MCON, VIA1, MIMCC]
         unknown = sorted(set(self.boxes) - set(order))
         if unknown:
             raise ValueError(f"{self.name}: no paint order for {', '.join(unknown)}")
@@ -690,4 +694,33 @@ def ring_cell(name, kind, width, height, rail, ring=True):
     ring_metal = draw_ring(layout, sizes, outline, ring)
     layout.ports = [rail]
     rail_label(layout, sizes, ring_metal, rail, 1)
+    return layout
+
+
+def capacitor_cell(name, w, l, top, bottom):
+    plate = (0, 0, tech.steps(w), tech.steps(l))
+    if min(plate[2:]) < g("capm.1"):
+        raise ValueError(f"{name}: plate {w} x {l} um is under capm.1")
+    layout = Layout(name)
+    layout.add(MIMCAP, *plate)
+
+    # bottom plate, run on to a port strip capm.11 below the plate, so that the level above
+    # can join it on metal 3 or through vias clear of the capm
+    enclosure = g("capm.3")
+    strip = (plate[0] - enclosure, -g("capm.11") - g("m3.1"), plate[2] + enclosure, -g("capm.11"))
+    layout.add(METAL3, strip[0], strip[1], strip[2], plate[3] + enclosure)
+
+    # one contact area over the whole plate, so that the top plate has low resistance
+    inset = tech.steps(tech.mimcc_inset())
+    contact = (inset, inset, plate[2] - inset, plate[3] - inset)
+    layout.add(MIMCC, *contact)
+    margin = tech.steps(tech.mimcc_metal4_extension())
+    metal4 = (contact[0] - margin, contact[1] - margin, contact[2] + margin, contact[3] + margin)
+    layout.add(METAL4, *metal4)
+
+    # the top port runs along the far edge of metal 4, away from the bottom port
+    top_strip = (metal4[0], metal4[3] - g("m4.1"), metal4[2], metal4[3])
+    layout.ports = [top, bottom]
+    layout.labels.append(Label(top, METAL4, top_strip, 1, "signal"))
+    layout.labels.append(Label(bottom, METAL3, strip, 2, "signal"))
     return layout

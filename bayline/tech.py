@@ -74,6 +74,22 @@ RULES = {
     "m2.5": 0.085,
     "m2.6": 0.0676,
 
+    # metal 3
+    "m3.1": 0.30,
+
+    # via 3
+    "via3.4": 0.06,
+
+    # metal 4
+    "m4.1": 0.30,
+    "m4.3": 0.065,
+
+    # MIM capacitor
+    "capm.1": 1.00,
+    "capm.3": 0.14,
+    "capm.4": 0.14,
+    "capm.11": 0.50,
+
     # thick-oxide marker, which Magic writes with the GDS
     "hvi.1": 0.60,
     "hvi.2a": 0.70,
@@ -150,6 +166,19 @@ def diffusion_to_tap(kind):
 
 def well_enclosure():
     return max(rule("difftap.17"), rule("difftap.19"))
+
+
+# Magic's mimcc is the contact area, whose via3 cuts sit the via3.4 border inside it
+def mimcc_inset():
+    return rule("capm.4") - rule("via3.4")
+
+
+def mimcc_metal4_extension():
+    return rule("m4.3") - rule("via3.4")
+
+
+# wmax and lmax of sky130_fd_pr__cap_mim_m3_1 in the kit's Magic device library (sky130A.tcl)
+MIM_PLATE_MAX = 30.0
 
 
 # nominal sheet resistance in ohms a square, from the extract section of the kit's Magic tech file

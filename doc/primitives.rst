@@ -147,6 +147,155 @@ returns ``r_far_ohm``, the resistance of the ring's li and metal-1 straps in
 parallel from the port corner to the far corner, at the kit's nominal sheet
 resistance.
 
+DiffPair
+--------
+
+Two devices on one tail in two rows about a common centroid. The first device
+is drawn as ``A`` and the second as ``B``, in the rows ``ABBA`` and ``BAAB``
+repeated ``groups`` times, with a dummy at both ends of each row, so each
+device has 4 × ``groups`` fingers. The first row is placed at the bottom, and
+the second is mirrored above it so that both rows turn their buses inwards.
+Both rows read the same from either end and hold as many fingers of one
+device as of the other, so the two centroids coincide in both axes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Meaning
+     - Legal values
+   * - ``name``
+     - cell name
+     - a legal net name
+   * - ``device``
+     - the unit ``Device``
+     - either thick-oxide model
+   * - ``first``, ``second``
+     - ``Terminal(name, d, g, s)`` of each device
+     - one shared source (the tail), not the rail, two different drains,
+       neither on the tail, and two different gates
+   * - ``groups``
+     - number of ``ABBA`` groups in each row
+     - a whole number of at least 1
+   * - ``ports``
+     - port order, by default the rail, the tail, both gates and both drains
+     - the nets of the cell
+   * - ``ring``
+     - draw the guard ring, true by default
+     -
+
+``characterise()`` places the pair's fingers without the dummies, feeds the
+tail from an ideal current source (from VDD for a PMOS pair, to ground for an
+NMOS pair) and holds both drains with ideal sources. ``common_mode`` and
+``drain`` are measured from the side opposite the rail, so they are above
+ground for a PMOS pair and below VDD for an NMOS pair. The second gate is
+swept ±0.2 V about the first in 1 mV steps, and ``offset_v`` is the second
+gate less the first where the drain currents are equal. An offset outside the
+sweep fails the run. Each sample has its own run folder and seed, and
+``bayline.measure.spread`` gives the mean, the sample sigma and the worst of
+mean ∓ 3σ.
+
+tests/test_diff_pair.py runs a pair of 4 fingers of 0.5/1 µm a device at tt,
+27 °C and 3.3 V, with a 2 µA tail, the first gate at 1.15 V and the drains at
+1.0 V. Over 30 samples (seeds 1 to 30) it measured a mean offset of +1.03 mV
+and a sigma of 11.48 mV, against 12.0 mV from √2 × 12 mV·µm over the root of
+each device's 2 µm² of gate. The test holds the sigma within 0.7 to 1.7 times
+that estimate. Without mismatch the offset is under 1e-14 V.
+
+Capacitor
+---------
+
+A MIM capacitor of the kit (``sky130_fd_pr__cap_mim_m3_1``) drawn on metal 3
+and metal 4 only, so that it can be placed over a MOS cell, which keeps to
+metal 1 and metal 2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Meaning
+     - Legal values
+   * - ``name``
+     - cell name
+     - a legal net name
+   * - ``w``, ``l``
+     - plate size in µm, as Magic extracts it
+     - 1.0 (capm.1) to 30.0 (the largest plate of the kit's Magic device
+       library), on the 5 nm grid
+   * - ``top``
+     - net of the top plate (capm)
+     - ``TOP`` by default
+   * - ``bottom``
+     - net of the bottom plate (metal 3)
+     - ``BOTTOM`` by default, never the top net
+   * - ``kit``
+     - process kit
+     - ``sky130``
+
+The capm plate sits on metal 3, which encloses it by capm.3 on three sides.
+On the fourth side the metal 3 runs on to a strip one m3.1 wide, capm.11
+below the plate, which carries the bottom port. A single mimcc contact area
+covers the plate, inset by capm.4 less via3.4, so that the top plate has low
+resistance. Metal 4 covers it by m4.3 less via3.4 and carries the top port
+along its far edge. A 19.1 µm by 19.1 µm plate gives a cell of 19.38 µm by
+20.04 µm (388.4 µm²).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Index
+   * - ``top``
+     - metal 4
+     - 1
+   * - ``bottom``
+     - metal 3
+     - 2
+
+The top plate comes first, as the sign-off LVS expects for a MIM.
+
+``characterise(run_dir, bias, section, temp)`` holds the top plate at
+``bias`` volts above the bottom plate, drives it with 1 mV of AC at 1 MHz and
+takes C from the imaginary part of the bottom-plate current. It returns
+``c_f``, ``c_per_um2`` (per µm² of drawn plate), ``c_per_cell_um2`` (per µm²
+of the cell's bounding box) and the measured ``bias_v``. A missing or
+unparsed figure, a capacitance that is not positive or a bias that was not
+applied raises ``SpiceError``. The kit's sections ll and hh hold the low and
+high MIM capacitance, and ss and ff load the nominal one.
+
+tests/test_capacitor.py measured a 19.1 µm by 19.1 µm plate at 27 °C and
+0 V as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Section
+     - C (fF)
+     - Per µm² of plate (fF)
+     - Per µm² of cell (fF)
+   * - ll
+     - 653.107
+     - 1.790
+     - 1.682
+   * - tt
+     - 741.125
+     - 2.032
+     - 1.908
+   * - hh
+     - 834.531
+     - 2.288
+     - 2.149
+
+The tt value equals the kit's model, sw_cap_mim_ca × (w + dw)(l + dw) with
+2 fF/µm² and dw = 0.15 µm, within 1e-4, and the test reads both numbers from
+the kit's files. The plate edge puts the density per µm² of plate 1.6 %
+above the kit's area value, and the density per µm² of cell is 1.91 fF, the
+figure that the area budget takes (review case R8). C is the same at
+−0.31 V and +0.37 V, because the model has no voltage dependence (review
+case T2). The sign-off extraction of this cell adds 31.9 fF of metal-4 to
+metal-3 overlap between the plates, about 4.3 % on top of the device.
+
 Output mirror cell
 ------------------
 

@@ -129,8 +129,8 @@ def test_port_lookup_needs_exactly_one_label(core):
 
 def test_unknown_layer_has_no_paint_order():
     cell = layout.Layout("odd")
-    cell.add("metal3", 0, 0, 10, 10)
-    with pytest.raises(ValueError, match="no paint order for metal3"):
+    cell.add("metal5", 0, 0, 10, 10)
+    with pytest.raises(ValueError, match="no paint order for metal5"):
         cell.tcl()
 
 
