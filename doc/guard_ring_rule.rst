@@ -53,6 +53,11 @@ A GDS in the build folder that the list does not name fails, and so does a
 listed cell that was not built, because the rule cannot know a body net it
 was not given.
 
+A cell that holds no device at all, such as a MIM capacitor, declares
+``devices = "none"`` and no body net. It passes only while no gate of any
+oxide (poly over diffusion) is drawn in it, and the rule then checks nothing
+else in it. The declaration cannot stand beside a body net.
+
 What is checked
 ---------------
 
@@ -124,6 +129,8 @@ Messages
    * - deep n-well not tied
      - the deep n-well around the nfet region at (x, y) um is not enclosed
        by a closed n-tap ring
+   * - gate in a cell declared without devices
+     - declared with no devices, but holds a gate at (x, y) um
 
 Tests and the fault
 -------------------

@@ -46,6 +46,8 @@ PLACES = {
 ARTICLE = {"n-tap": "an", "p-tap": "a"}
 # nets a cell can declare: one for each place, and the tie of a deep n-well
 DECLARED = list(PLACES) + ["deep_nwell"]
+# a cell with no device at all, such as a MIM capacitor, declares this instead of body nets
+NO_DEVICES = {"devices": "none"}
 
 # the library fills every side of a ring with contacts at the kit's least pitch, so a
 # longer stretch without one is a contact strip left out or cut
@@ -217,6 +219,8 @@ def check(path, name, bodies):
     """Failures of the ring rule on one cell, given the body net that the cell declares
     for each place a device can sit (substrate, nwell, isolated) and for the tie of a
     deep n-well (deep_nwell)."""
+    if bodies == NO_DEVICES:
+        return check_bare(Cell(path, name), name)
     unknown = sorted(set(bodies) - set(DECLARED))
     if unknown:
         raise RuleError(f"{name}: unknown device places {', '.join(unknown)} (known: {', '.join(DECLARED)})")
@@ -281,6 +285,14 @@ def check(path, name, bodies):
                 failures += [f"{name}: {text}" for text in
                              check_ring(cell, ring, hole, ring_kind, body, around, ports)]
     return list(dict.fromkeys(failures))
+
+
+def check_bare(cell, name):
+    """A cell declared with no devices passes only when no gate of any oxide is drawn in it."""
+    gates = cell.region("poly") & cell.region("diff")
+    if gates.is_empty():
+        return []
+    return [f"{name}: declared with no devices, but holds a gate at {cell.where(gates.bbox())}"]
 
 
 def placement(ring, ring_kind, declared, subject, holder, nwell):

@@ -351,6 +351,27 @@ def test_cell_without_thick_devices_fails(tmp_path):
     only(check(drawing, tmp_path, {"substrate": "VSS"}), "holds no thick-oxide device")
 
 
+def test_cell_declared_without_devices_passes_only_without_a_gate(tmp_path):
+    plate = Drawing("plate")
+    plate.box("met3", 0, 0, 10, 10)
+    plate.box("met4", 1, 1, 9, 9)
+    plate.label("TOP", 5, 5, layer="met4")
+    assert check(plate, tmp_path, rule.NO_DEVICES) == []
+
+    thick = nmos_in_ring()
+    only(check(thick, tmp_path, rule.NO_DEVICES), "declared with no devices, but holds a gate at (2.00, 1.00) um")
+    thick.cell.shapes(thick.layout.layer(*rule.LAYERS["hvi"])).clear()
+    only(check(thick, tmp_path, rule.NO_DEVICES), "declared with no devices, but holds a gate")
+
+
+def test_no_devices_takes_no_body_net_beside_it(tmp_path):
+    path = nmos_in_ring().write(tmp_path)
+    with pytest.raises(rule.RuleError, match="unknown device places devices"):
+        rule.check(path, "cell", {"devices": "none", "substrate": "VSS"})
+    with pytest.raises(rule.RuleError, match="unknown device places devices"):
+        rule.check(path, "cell", {"devices": "some"})
+
+
 def test_declared_body_net_must_be_a_port(tmp_path):
     drawing = nmos_in_ring()
     drawing.label("GND", -1.25, 1.0)
