@@ -2,7 +2,7 @@ PYTHON ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
 CONFIG := signoff/vi_converter.toml
 BUILD := build
 
-.PHONY: all build netlists benches layouts characterisation signoff rings wire-rc unit test pending views clean
+.PHONY: all build netlists benches layouts characterisation signoff rings wire-rc loop startup unit test pending views clean
 
 all: build signoff
 
@@ -33,14 +33,19 @@ wire-rc:
 	signoff extract $(CONFIG) output_mirror
 	$(PYTHON) -m blocks.vi_converter.wire_rc
 
-# schematic studies, not part of make test
-SPAN ?= 1.05 1.25
 WORKERS ?= 4
 
-.PHONY: loop core study
+# loop gain and closed-loop bandwidth on the converter's schematic at the seven corners and
+# three span points, the design's span unless SPAN is given
 loop:
-	$(PYTHON) -m blocks.vi_converter.loop --span $(SPAN) --out $(BUILD)/loop --workers $(WORKERS)
+	$(PYTHON) -m blocks.vi_converter.loop $(if $(SPAN),--span $(SPAN)) --out $(BUILD)/loop --workers $(WORKERS)
 
+# the converter's schematic from a 10 us supply ramp at ss -30 C and ff 130 C
+startup:
+	$(PYTHON) -m blocks.vi_converter.startup --out $(BUILD)/startup --workers $(WORKERS)
+
+# schematic studies, not part of make test
+.PHONY: core study
 core:
 	$(PYTHON) -m blocks.vi_converter.core --out $(BUILD)/core
 
@@ -54,7 +59,7 @@ pending:
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
-test: unit build rings signoff wire-rc pending
+test: unit build rings signoff wire-rc loop startup pending
 
 # refresh the committed copies of generated views after a change to a record
 views: netlists benches characterisation

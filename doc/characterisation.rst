@@ -214,51 +214,20 @@ calculation.
 Loop bench
 ----------
 
-blocks/vi_converter/templates/study/loop.sp holds the converter's loop with
-every device of the block, rendered by ``blocks/vi_converter/loop.py`` from
-the records in design.py. The supply is the corner's VDD, IBIAS is an ideal
-10 µA source, and IOUT is held at the middle of the span.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Part
-     - Devices
-     - Placement
-   * - IBIAS mirror
-     - P8 (10 fingers), P9 (2 fingers) and P10 (6 fingers) of a 2/4 PMOS
-     - P8 is the IBIAS diode, P9 gives the first stage a 2 µA tail, and P10
-       feeds the VBIAS generator
-   * - VBIAS generator
-     - N6, a 0.9/20 NMOS diode
-     - sets VBIAS from the current of P10
-   * - First stage
-     - P1/P2 (2/1 PMOS) and the N3/N4 load mirror (1/1 NMOS)
-     - VIN on P1 and N1's drain on P2. P1/P2 stand in one row until the
-       common-centroid pair primitive exists.
-   * - Second stage
-     - N5 (20/1 NMOS)
-     - gate at the first stage's output X, drain at G1
-   * - Compensation
-     - a 3/1 NMOS nulling device and the kit MIM capacitor at 19.1 µm square
-       (about 0.74 pF typical)
-     - in series from X to G1, with the nulling device's gate at VBIAS
-   * - Output mirror
-     - P3 (1 finger), P4 and P5 (4 fingers each), P6 and P7 (2 fingers
-       each) of the 5/5.5 mirror unit
-     - P3, a quarter of P4, is the diode on G1
-   * - Core
-     - N1 and N2 (2 fingers each of 1.39/3.5 NMOS)
-     - VBIAS on N1's gate, VIN on N2's gate
+blocks/vi_converter/templates/study/loop.sp places the converter's schematic,
+rendered by ``blocks/vi_converter/converter.py`` from the records in
+design.py (Amplifier and loop), and ``blocks/vi_converter/loop.py`` renders
+and runs it. The supply is the corner's VDD, IBIAS is an ideal 10 µA source,
+and IOUT is held at the middle of the span.
 
 The schematic benches use the kit's typical MIM model. At corners whose
-limits set cap = "low" (ff) or "high" (ss), the bench scales the area of the
-Miller plate by the kit's low or high MIM factor, 0.8807 or 1.1268
-(``design.MIM_CORNER``), so each side is scaled by the square root of the
-factor. For a comparison, ``loop.simulate()`` can hold VBIAS with an ideal
-source in place of the generator, which then sinks the feed of P10. Its
-``diffusion`` option (µm) gives every finger drain and source junctions of
-that length, with an area of W × diffusion and a perimeter of
+limits set cap = "low" (ff) or "high" (ss), the converter is rendered with
+the area of each MIM plate scaled by the kit's low or high MIM factor, 0.8807
+or 1.1268 (``design.MIM_CORNER``), so each side is scaled by the square root
+of the factor. For a comparison, ``loop.simulate()`` can hold VBIAS with an
+ideal source in place of the generator's diode, which then sinks the feed of
+P10. Its ``diffusion`` option (µm) gives every finger drain and source
+junctions of that length, with an area of W × diffusion and a perimeter of
 2(W + diffusion). Without it the fingers are rendered with no junction
 parameters.
 
@@ -272,44 +241,54 @@ The bench has three forms.
      - Figures
    * - open
      - loop broken between N1's drain and P2's gate, AC from 10 Hz to
-       10 GHz
+       10 GHz, then N1's drain impedance with G1 at AC ground
      - loop gain, gm1, gm3, gm4, gm5, gN1, nulling resistance, Miller
-       capacitance, I1, VIN, VBIAS, idd, g2_v and the G1 pole estimate
+       capacitance, I1, VIN, VBIAS, idd, g2_v, G1 − X, the G1 pole estimate,
+       N1's drain pole and the N3/N4 mirror pole estimate
    * - closed
      - AC drive on VIN, from 10 Hz to 1 GHz
      - Iout/VIN and the DC Iout
    * - op
      - DC operating point, for supply and mismatch runs
-     - Iout, idd and VBIAS
+     - Iout, idd, VBIAS and G1 − X
 
 The open form measures the return ratio by Middlebrook's double injection.
 A series voltage source and a shunt current source sit at the break, both
 zero at DC, and two AC runs give Tv and Ti, combined as
-T = (Tv·Ti − 1)/(Tv + Ti + 2). The G1 pole is estimated as
+T = (Tv·Ti − 1)/(Tv + Ti + 2). A third AC run grounds G1 through a
+capacitor that is 1e-30 F in the first two runs and 1 F in the third, drives
+the shunt source alone and reads N1's drain impedance, whose first fall of
+3 dB is N1's drain pole. The G1 pole is estimated as
 (gm3 + gm5)/(2π·Cg1), with N5 taken as a diode through the Miller capacitor
 and Cg1 the gate capacitance of P3, P4 and P5 plus the drain capacitance of
 P3 and N5. The closed form reads Iout/VIN. Its sweep stops at 1 GHz, because
 above about 5 GHz the gate feedthrough from the ideal VIN source rises above
 the DC transfer and would read as peaking. ``bayline.measure.crossover``
 takes the last downward crossing of \|T\| = 1 and the phase margin there,
-and ``f3db`` the first fall of the transfer 3 dB below its low-frequency
+and ``f3db`` the first fall of a response 3 dB below its low-frequency
 value.
 
-``make loop SPAN="1.05 1.25"`` runs the open and closed forms at the seven
-corners and at the bottom, middle and top of the span, each case in its own
-run folder (build/loop/<corner>/<point>/<form>). It prints a line for each
-case, then the least phase margin and the least closed-loop bandwidth. The
-op form is run by the operating-point study, with the kit's mismatch sections for the mismatch
-runs. The figures of the chosen point at the seven corners and the three
-span points are given in *Operating-point study*.
+``make loop`` runs the open and closed forms at the seven corners and at the
+bottom, middle and top of the design's span (``SPAN="BOTTOM TOP"`` sets
+another), each case in its own run folder (build/loop/<corner>/<point>/<form>).
+It prints a line for each case, then the least phase margin, the least
+closed-loop bandwidth and the least and greatest crossover, and exits 1
+unless every case holds 55° and the fastest case crosses over at no more
+than half of the split G1 pole and of N1's drain pole. ``make test`` runs it.
+The op form is run by the operating-point study, with the kit's mismatch
+sections for the mismatch runs. The figures of the drawn converter are given
+in *Amplifier and loop*, and those of the study's point in *Operating-point
+study*.
 
 tests/test_loop_bench.py runs ss 130 °C at the span bottom and holds the
 crossover within 15 % of the formula under Amplifier in the architecture
 (from the bench's own gm1, gm3, gm4, gm5, gN1 and capacitance) and of the
 plan's ideal-first-stage loop model run with the same gm1, nulling
 resistance and capacitance (saved in tests/fixtures/). There the bench
-crossed at 4.46 MHz, against 4.71 MHz from the formula and 4.41 MHz from the
+crossed at 4.46 MHz, against 4.74 MHz from the formula and 4.44 MHz from the
 model. The same test holds the supply current within 3 % of the sum of the
-branches (2·Iout + I1/4 + IBIAS with the tail and the generator's feed), and
-checks the G1 pole estimate with P3 alone on G1 against the pole of G1's
-impedance in an AC run at ss 130 °C (6.95 MHz against 7.02 MHz).
+branches
+(2·Iout + I1/4 + IBIAS with the tail and the generator's feed), checks the
+G1 pole estimate with P3 alone on G1 against the pole of G1's impedance in an
+AC run at ss 130 °C (6.95 MHz against 7.02 MHz), and measures N1's drain
+pole at ss −30 °C, span top again with G1 held by a voltage source.

@@ -25,8 +25,12 @@ First review of the plan
      - serious
      - P3 is half of P4, the mirror runs near gm/ID = 2 V⁻¹ and the crossover
        is held to half of this pole, budgeted together with N1's drain pole.
-     - The loop-gain bench at seven corners and three span points, and the ac
-       bench on the extracted converter. Not built yet
+     - The loop bench on the converter's schematic (``make loop``, run by
+       ``make test``) at seven corners and three span points, which fails
+       unless the fastest case crosses over at no more than half of the G1
+       pole estimate and of N1's measured drain pole. The fastest case,
+       ss −30 °C, span top, lies at 0.407 and 0.388 of them (Amplifier and
+       loop). The ac bench on the extracted converter is not built yet
        (``project:review:R1``). The operating-point study put P3 back at a
        quarter of P4, because with the nulling device and the Miller
        capacitor of the chosen point P3 at half of P4 left 9.4° at
@@ -100,8 +104,10 @@ First review of the plan
      - minor
      - The density is measured on the capacitor's own drawn cell and carried
        into the area budget.
-     - The capacitor primitive's characterisation. Not built yet
-       (``project:review:R8``).
+     - The capacitor primitive's characterisation on its drawn cell:
+       1.91 fF per µm² of cell at tt for the 19.1 µm plate, against 2.03 fF
+       per µm² of plate (Primitives, Capacitor). The area budget places the
+       plate over the output mirror.
 
 Second review of the plan
 -------------------------
@@ -135,8 +141,10 @@ exists. The table keeps the cases that held.
        (VIN 1.05 V, VBIAS 2.8 V) and 18.6 at ff −30 °C (VIN 1.35 V,
        VBIAS 2.45 V) with the output mirror's 5 µm by 5.5 µm fingers, where
        N1 is already saturated (vdsat 1.08 V). The spread of 7.4 is far above
-       the 2.5 that one capacitor can absorb. The bound itself goes into the
-       operating-point study (``project:review:S1``).
+       the 2.5 that one capacitor can absorb. The operating-point study
+       reports gN1 and gm4/gN1 at every corner, and the loop bench on the
+       converter's schematic holds 61.6° at the least with crossovers from
+       4.34 MHz to 48.65 MHz (Amplifier and loop).
    * - S2
      - Only the output mirror is sampled for mismatch, yet the supply row has
        about 2 % of margin at ff −30 °C, where about 2.2 µA more Iout reaches
@@ -265,9 +273,10 @@ and VBIAS at 2.45 V, 2.6 V and 2.8 V for −30 °C, 27 °C and 130 °C).
      - serious
      - The Miller capacitor is a MIM capacitor, a fifth primitive drawn over
        the output mirror.
-     - A C–V run of the drawn capacitor at each corner's bias, with the
-       capacitor primitive (``project:review:T2``). The loop bench already
-       uses the kit's MIM model.
+     - The drawn capacitor measured at G1 − X of every corner and span point
+       (−0.379 V to +0.550 V) with the corner's MIM section gave one value
+       per section, 0.653 pF to 0.835 pF, because the kit's MIM has no
+       voltage dependence (views/miller.csv, Amplifier and loop).
    * - T3
      - Tying N2's gate to N1's drain cost about 9° and kept the lag through
        the P6 to P7 pole.
@@ -340,7 +349,9 @@ The nulling device was worked through once more with a real first stage.
      - N3/N4 and P2 are kept small, and the loop model carries the real first
        stage.
      - The loop bench carries P1/P2, N3/N4 and the tail as kit devices, and
-       gave the margins above with N3/N4 at 1/1 and P1/P2 at 2/1.
+       gave the margins above with N3/N4 at 1/1 and P1/P2 at 2/1. The drawn
+       pair is 4 fingers of 0.6/1 a device, 3.3 fF of gate on N1's drain, and
+       the N3/N4 mirror pole lies at 393 MHz or more (Amplifier and loop).
    * - U3
      - A triode MOS cannot hold 7 kΩ to 12 kΩ. A 1/1 NMOS with its gate at VDD
        spans 4.66 kΩ to 15.4 kΩ.
@@ -350,7 +361,8 @@ The nulling device was worked through once more with a real first stage.
        moved its gate from VDD to VBIAS, which rises with temperature, and
        sized it 3/1. It measured 6.3 kΩ to 9.2 kΩ at the −30 °C corners, where
        the zero sets the margin, and 3.6 kΩ to 5.0 kΩ at 130 °C, where the
-       crossover lies far below the zero (Operating-point study).
+       crossover lies far below the zero (Operating-point study). With VBIAS
+       bypassed the device became 3.2/1 (Amplifier and loop).
    * - U4
      - ss −30 °C at 3.6 V lies inside the supply range but outside the seven
        locked corners.

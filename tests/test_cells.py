@@ -45,8 +45,10 @@ def test_generator_subcircuit_places_both_parts():
     assert "xdiode VSS VBIAS vbias_diode" in lines
     assert ".subckt bias_mirror VDD BIAS TAIL VBIAS" in lines
     assert ".subckt vbias_diode VSS VBIAS" in lines
-    with pytest.raises(ValueError, match="junction"):
-        generator.GeneratorCell().spice(diffusion=0.5)
+    assert " ad=" not in text
+    junctions = generator.GeneratorCell().spice(diffusion=0.5).splitlines()
+    diode = next(line for line in junctions if line.startswith("xn6_0"))
+    assert diode.endswith(f"ad={0.9 * 0.5:g} as={0.9 * 0.5:g} pd={2 * (0.9 + 0.5):g} ps={2 * (0.9 + 0.5):g}")
 
 
 def test_generator_parts_keep_their_own_rings(drawn):

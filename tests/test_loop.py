@@ -248,10 +248,12 @@ def test_rendered_bench_holds_kit_devices_only():
     for form in loop.FORMS:
         text = loop.deck(form, corner, 1.05, (1.05, 1.25))
         netlist = text.partition(".control")[0]
-        for line in netlist.splitlines():
-            if line[:1].lower() in ("m", "r", "c", "e", "g", "f", "h", "l"):
-                pytest.fail(f"{form} form holds a non-kit element: {line}")
-        assert netlist.count(" sky130_fd_pr__cap_mim_m3_1 ") == 1
+        block = netlist.partition(".subckt vi_converter")[2].partition(".ends vi_converter")[0]
+        assert block.splitlines()[1:] and all(line.startswith("x") for line in block.splitlines()[1:])
+        bench = [line for line in netlist.splitlines() if line[:1].lower() in ("m", "r", "c", "e", "g", "f", "h", "l")]
+        # the one bench element beside the sources grounds G1 for the last ac run alone
+        assert bench == (["chold xdut.g1 0 1e-30"] if form == "open" else [])
+        assert netlist.count(" sky130_fd_pr__cap_mim_m3_1 ") == 2
         assert ("vinject sense v1" in netlist) == (form == "open")
 
 
@@ -275,3 +277,53 @@ def test_wrong_kit_fails(monkeypatch, tmp_path):
 @pytest.mark.parametrize("workers", [0, loop.MOST_WORKERS + 1])
 def test_workers_outside_the_limit_fail(tmp_path, workers):
     assert loop.main(["--span", "1.05", "1.25", "--out", str(tmp_path), "--workers", str(workers)]) == 2
+
+
+# the loop's limits
+
+def case(corner, crossover, margin=70.0, g1_pole=200e6, v1_pole=200e6, point="top"):
+    return {"corner": corner, "point": point, "crossover_hz": crossover, "margin_deg": margin,
+            "g1_pole": g1_pole, "v1_pole": v1_pole}
+
+
+def test_margin_just_past_its_limit():
+    assert loop.misses([case("tt", 10e6, margin=55.0)]) == []
+    found = loop.misses([case("tt", 10e6, margin=54.99)])
+    assert found == ["tt top: phase margin 55.0 deg under 55 deg"]
+
+
+@pytest.mark.parametrize("key, name", [("g1_pole", "split G1 pole"), ("v1_pole", "N1 drain pole")])
+def test_pole_share_just_past_its_limit(key, name):
+    assert loop.misses([case("tt", 50e6, **{key: 100e6})]) == []
+    found = loop.misses([case("tt", 50e6, **{key: 99.8e6})])
+    assert len(found) == 1 and f"0.501 of the {name}" in found[0]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_pole_share_is_judged_at_the_fastest_case_in_either_order(order):
+    slow_bad = case("tt_hot", 5e6, g1_pole=8e6, point="bottom")
+    fast_bad = case("ff_cold", 60e6, v1_pole=100e6)
+    fast_good = case("ff_cold", 60e6)
+    assert loop.misses([slow_bad, fast_good][::order]) == []
+    found = loop.misses([slow_bad, fast_bad][::order])
+    assert len(found) == 1 and found[0].startswith("ff_cold top: crossover at 0.600 of the N1 drain pole")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_least_and_greatest_in_both_orders(order):
+    rows = [case("tt", 10e6), case("ff_cold", 40e6)][::order]
+    assert loop.greatest(rows, "crossover_hz")["corner"] == "ff_cold"
+    assert loop.least(rows, "crossover_hz")["corner"] == "tt"
+
+
+def test_garbled_cases_cannot_be_judged():
+    with pytest.raises(loop.LoopError):
+        loop.misses([])
+    row = case("tt", 10e6)
+    del row["v1_pole"]
+    with pytest.raises(loop.LoopError, match="lacks v1_pole"):
+        loop.misses([row])
+    with pytest.raises(measure.MeasureError):
+        loop.misses([case("tt", 10e6, g1_pole=math.nan)])
+    with pytest.raises(measure.MeasureError):
+        loop.misses([case("tt", 10e6, margin="high")])

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from bayline import spice
-from blocks.vi_converter import design, loop
+from blocks.vi_converter import converter, design, loop
 
 FIXTURES = Path(__file__).parent / "fixtures"
 CORNER = "ss_hot"
@@ -89,16 +89,16 @@ def test_g1_pole_estimate_against_an_ac_run(tmp_path):
     # P3 alone on G1 at the least I1: the loop bench's capacitance sum with gm5 = 0
     # against the pole of G1's impedance in an ac sweep
     mirror = design.output_mirror()
-    cell = loop.array_cell(mirror)
+    fingers = {name: [f"@m.xdut.x{finger.name}.m{mirror.device.subcircuit}" for finger in mirror.fingers()
+                      if finger.letter != "D" and mirror.terminals[finger.letter].name == name]
+               for name in ("P3", "P4", "P5")}
     currents, drains = design.mirror_bias(design.LEAST_POINT)
     corner = design.corner_named("ss_hot")
-    gates = " + ".join(f"@m.xdut.x{finger}.m{model}[cgg]" for device in ("P3", "P4", "P5")
-                       for finger, model in cell.members[device])
-    p3 = [f"@m.xdut.x{finger}.m{model}" for finger, model in cell.members["P3"]]
+    gates = " + ".join(f"{finger}[cgg]" for name in ("P3", "P4", "P5") for finger in fingers[name])
     deck = f"""* G1 pole of the output mirror, two ways
 .lib {spice.model_library()} {corner['process']}
 .temp {corner['temp']}
-{cell.text}
+{mirror.spice()}
 vdd vdd 0 {corner['vdd']}
 xdut vdd g1 d1 g2 iout output_mirror
 ip3 g1 0 dc {currents['P3']:.6g} ac 1
@@ -107,8 +107,8 @@ vd1 d1 0 {drains['P4']}
 viout iout 0 {drains['P5']}
 .control
 op
-let cg1 = {gates} + {" + ".join(name + "[cdd]" for name in p3)}
-let estimate = ({" + ".join(name + "[gm]" for name in p3)}) / (2 * pi * cg1)
+let cg1 = {gates} + {" + ".join(finger + "[cdd]" for finger in fingers["P3"])}
+let estimate = ({" + ".join(finger + "[gm]" for finger in fingers["P3"])}) / (2 * pi * cg1)
 print estimate
 ac dec 100 1e4 1e9
 let impedance = abs(v(g1))
@@ -119,3 +119,42 @@ meas ac pole when impedance=$&corner_impedance
 """
     figures = spice.run(deck, tmp_path, ["estimate", "pole"])
     assert figures["estimate"] == pytest.approx(figures["pole"], rel=0.15)
+
+
+@pytest.fixture(scope="module")
+def fastest(tmp_path_factory):
+    out = tmp_path_factory.mktemp("fastest")
+    corners = [design.corner_named("ss_cold")]
+    return loop.simulate(design.SPAN, out, workers=2, corners=corners, labels=["top"])[0], corners[0]
+
+
+def test_n1_drain_pole_against_a_bench_of_its_own(fastest, tmp_path):
+    # the loop bench grounds G1 for ac alone inside its own deck; here the operating point
+    # of the closed loop is taken first and G1 is held by a source at that voltage, so that
+    # the two agree only if the bench's ac ground and injection are what they claim
+    row, corner = fastest
+    vin = design.span_points(design.SPAN)["top"]
+    head = f"""* N1's drain impedance with G1 held
+.lib {spice.model_library()} {corner['process']}
+.temp {corner['temp']}
+{converter.netlist(corner=corner)}
+vdd vdd 0 {corner['vdd']}
+vin vin 0 {vin}
+ibias ibias 0 {design.IBIAS}
+viout iout 0 {design.span_points(design.SPAN)['middle']}
+xdut vdd 0 vin ibias iout vi_converter
+"""
+    held = spice.run(head + ".control\nop\nlet g1_v = v(xdut.g1)\nprint g1_v\n.endc\n.end\n",
+                     tmp_path / "op", ["g1_v"])["g1_v"]
+    deck = head + f"""vhold xdut.g1 0 {held:.9g}
+iprobe 0 xdut.d1 dc 0 ac 1
+.control
+ac dec 50 10 1e10
+let impedance = abs(v(xdut.d1))
+let corner_impedance = impedance[0] / sqrt(2)
+meas ac pole when impedance=$&corner_impedance
+.endc
+.end
+"""
+    pole = spice.run(deck, tmp_path / "ac", ["pole"])["pole"]
+    assert row["v1_pole"] == pytest.approx(pole, rel=0.02)

@@ -168,10 +168,10 @@ def test_every_locked_corner_has_a_cap_setting():
 def test_nulling_gate_and_junctions_in_the_deck():
     corner = design.corner_named("tt")
     text = loop.deck("op", corner, 1.15, design.SPAN)
-    nulling = next(line for line in text.splitlines() if line.startswith("xnulling"))
-    assert nulling.split()[2] == design.NULLING_GATE.lower()
+    nulling = next(line for line in text.splitlines() if line.startswith("xnulling "))
+    assert nulling.split() == ["xnulling", "VSS", "X", "Z", design.NULLING_GATE, "nulling"]
     assert " ad=" not in text
-    with_junctions = loop.deck("op", corner, 1.15, design.SPAN, loop.cells(diffusion=0.5))
+    with_junctions = loop.deck("op", corner, 1.15, design.SPAN, diffusion=0.5)
     finger = next(line for line in with_junctions.splitlines() if line.startswith("xn1_0"))
     width = design.CORE_UNIT.w
     assert f"ad={width * 0.5:g} as={width * 0.5:g} pd={2 * (width + 0.5):g}" in finger

@@ -4,7 +4,9 @@ import tomllib
 from pathlib import Path
 
 from bayline.primitives.array import Array, Terminal
+from bayline.primitives.capacitor import Capacitor
 from bayline.primitives.device import Device
+from bayline.primitives.diff_pair import DiffPair
 from bayline.primitives.mirror import Branch, Mirror
 
 # currents of the chosen point from make study (the loop bench at tt, span top), and
@@ -23,7 +25,9 @@ IBIAS = 10e-6
 
 # N1 and N2 are two fingers each, 2.78/3.5 in all
 CORE_UNIT = Device("nfet_g5v0d10v5", w=1.39, l=3.5)
-PAIR_UNIT = Device("pfet_g5v0d10v5", w=2.0, l=1.0)
+# P1 and P2 are four fingers each. A 0.5 um finger loses enough of its width at the
+# edges that the pair fell 4 % under the gm1 of one 2/1 finger, so the finger is 0.6 um
+PAIR_UNIT = Device("pfet_g5v0d10v5", w=0.6, l=1.0)
 LOAD_UNIT = Device("nfet_g5v0d10v5", w=1.0, l=1.0)
 BIAS_UNIT = Device("pfet_g5v0d10v5", w=2.0, l=4.0)
 
@@ -34,14 +38,23 @@ BIAS_FINGERS = {"P8": 10, "P9": 2, "P10": 6}
 # VBIAS generator: P10 into a long NMOS diode. At ss 130 C on 3.0 V the diode
 # asks for more than P10 can give, so VBIAS stops short of VDD there
 GENERATOR_UNIT = Device("nfet_g5v0d10v5", w=0.9, l=20.0)
-DRIVER_UNIT = Device("nfet_g5v0d10v5", w=20.0, l=1.0)
+# N5 is two fingers, 20/1 in all
+DRIVER_UNIT = Device("nfet_g5v0d10v5", w=10.0, l=1.0)
+DRIVER_FINGERS = 2
 # the nulling device's gate is at VBIAS, which rises with temperature, so its resistance
-# moves far less over the corners than with the gate at VDD
-NULLING_UNIT = Device("nfet_g5v0d10v5", w=3.0, l=1.0)
+# moves far less over the corners than with the gate at VDD. With VBIAS bypassed, 3/1 put
+# the crossover at ss -30 C, span top at 0.49 of the split G1 pole, and 3.5/1 left 58 deg
+# at ff -30 C, span top
+NULLING_UNIT = Device("nfet_g5v0d10v5", w=3.2, l=1.0)
 NULLING_GATE = "VBIAS"
 
 # kit MIM capacitor, about 0.74 pF
 MILLER_PLATE = (19.1, 19.1)
+
+# about 0.2 pF from VBIAS to VSS, low enough to lie over the generator's rows. Without it
+# N1's gate-drain capacitance and the nulling device's gate see a VBIAS node of about
+# 100 kohm, which put N1's drain pole near the crossover at the -30 C span tops
+BYPASS_PLATE = (20.0, 5.0)
 
 # the MIM capacitor at the kit's low and high cap corners against its typical value,
 # measured at 0.3 V with the ll and hh sections of the kit's library. The schematic
@@ -49,13 +62,19 @@ MILLER_PLATE = (19.1, 19.1)
 MIM_CORNER = {"typical": 1.0, "low": 0.8807, "high": 1.1268}
 
 
-def miller_plate(corner):
-    """W and L (um) of a typical-model plate with the Miller capacitance of a corner record."""
+# kit library sections that set the MIM capacitor's corner; ss and ff load the typical value
+MIM_SECTION = {"typical": "tt", "low": "ll", "high": "hh"}
+MILLER_COLUMNS = ["corner", "point", "section", "g1_x_v", "c_pf", "c_bench_pf"]
+
+
+def miller_plate(corner, plate=None):
+    """W and L (um) of a typical-model plate with the capacitance that the plate (the
+    Miller capacitor's by default) has at a corner record."""
     try:
         factor = MIM_CORNER[corner.get("cap", "typical")]
     except KeyError:
         raise ValueError(f"unknown cap setting {corner.get('cap')!r} at {corner.get('name')}") from None
-    width, length = MILLER_PLATE
+    width, length = plate or MILLER_PLATE
     return round(width * factor ** 0.5, 2), round(length * factor ** 0.5, 2)
 
 
@@ -247,14 +266,43 @@ def core_fingers():
     return fingers
 
 
-# P1/P2 stand in one row until the common-centroid pair primitive exists
+# offset table of the pair, written by build.py characterisation
+PAIR_SAMPLES = 30
+PAIR_COLUMNS = ["corner", "samples", "mean_mv", "sigma_mv", "low_mv", "high_mv"]
+
+
 def input_pair():
-    return Array("input_pair", PAIR_UNIT, ["DABD"],
-                 {"A": Terminal("P1", "M", "VIN", "TAIL"), "B": Terminal("P2", "X", "V1", "TAIL")})
+    """P1 at VIN and P2 at N1's drain, ABBA over BAAB."""
+    return DiffPair("input_pair", PAIR_UNIT, Terminal("P1", "M", "VIN", "TAIL"), Terminal("P2", "X", "D1", "TAIL"),
+                    ports=["VDD", "TAIL", "VIN", "D1", "M", "X"])
 
 
 def load_mirror():
-    return Mirror("load_mirror", LOAD_UNIT, ["DABD"], [[Branch("A", "N3", 1, "M"), Branch("B", "N4", 1, "X")]])
+    return Mirror("load_mirror", LOAD_UNIT, ["DABD"], [[Branch("A", "N3", 1, "M"), Branch("B", "N4", 1, "X")]],
+                  ports=["VSS", "M", "X"])
+
+
+def driver():
+    return Array("driver", DRIVER_UNIT, ["D" + "A" * DRIVER_FINGERS + "D"], {"A": Terminal("N5", "G1", "X", "VSS")},
+                 ports=["VSS", "X", "G1"])
+
+
+def nulling_device():
+    return Array("nulling", NULLING_UNIT, ["DAD"], {"A": Terminal("NULLING", "Z", NULLING_GATE, "X")},
+                 ports=["VSS", "X", "Z", NULLING_GATE])
+
+
+def miller(corner=None):
+    """The Miller capacitor, top plate on G1. With a corner record, the plate that gives
+    that corner's capacitance with the typical model."""
+    width, length = MILLER_PLATE if corner is None else miller_plate(corner)
+    return Capacitor("miller", width, length, top="G1", bottom="Z")
+
+
+def bypass(corner=None):
+    """The VBIAS bypass capacitor, bottom plate on VSS."""
+    width, length = BYPASS_PLATE if corner is None else miller_plate(corner, BYPASS_PLATE)
+    return Capacitor("bypass", width, length, top="VBIAS", bottom="VSS")
 
 
 def bias_mirror():

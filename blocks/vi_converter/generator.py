@@ -56,10 +56,8 @@ class GeneratorCell:
             raise ValueError(f"{self.name}: its parts have the nets {sorted(nets)}, not {self.ports}")
 
     def spice(self, diffusion=None):
-        if diffusion is not None:
-            raise ValueError(f"{self.name} has no junction view")
         return spice.environment(CELLS).get_template("vbias_generator.sp").render(
-            name=self.name, ports=self.ports, bias=self.bias, diode=self.diode)
+            name=self.name, ports=self.ports, bias=self.bias, diode=self.diode, diffusion=diffusion)
 
     def layout(self):
         bias, diode = self.bias.layout(), self.diode.layout()

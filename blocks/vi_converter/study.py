@@ -48,7 +48,7 @@ VARIANTS = {
     "tail 3 uA": {"BIAS_FINGERS": {"P8": 10, "P9": 3, "P10": 6}},
     "Miller 0.65 pF": {"MILLER_PLATE": (17.9, 17.9)},
     "Miller 0.9 pF": {"MILLER_PLATE": (21.2, 21.2)},
-    "N3/N4 2/2, P2 4/1": {"LOAD_UNIT": Device(NFET, w=2.0, l=2.0), "PAIR_UNIT": Device(PFET, w=4.0, l=1.0)},
+    "N3/N4 2/2, P2 4/1": {"LOAD_UNIT": Device(NFET, w=2.0, l=2.0), "PAIR_UNIT": Device(PFET, w=1.0, l=1.0)},
 }
 
 
@@ -245,12 +245,11 @@ def variants(out, workers):
 def op_rows(out, corners, vdd=None, mismatch=False, seeds=(1,), workers=1):
     """Iout and the supply current at the span top, each corner and seed."""
     top = design.SPAN[1]
-    parts = loop.cells()
     jobs, keys = [], []
     for corner in corners:
         record = dict(corner, vdd=vdd) if vdd is not None else corner
         for seed in seeds:
-            deck = loop.deck("op", record, top, design.SPAN, parts, mismatch=mismatch)
+            deck = loop.deck("op", record, top, design.SPAN, mismatch=mismatch)
             jobs.append((deck, Path(out) / corner["name"] / f"seed{seed}", loop.OP_FIGURES, seed))
             keys.append((corner["name"], seed))
     results = spice.run_many(jobs, workers=workers)
@@ -287,14 +286,13 @@ def mismatch(out, workers):
 def margin_mismatch(out, workers, cases=(("ss_cold", "top"), ("ff_cold", "top"))):
     """Phase margin and crossover over the mismatch samples at the fastest cases."""
     seeds = range(1, SAMPLES + 1)
-    parts = loop.cells()
     jobs, keys = [], []
     for name, label in cases:
         corner = design.corner_named(name)
         vin = design.span_points(design.SPAN)[label]
         for seed in seeds:
             folder = Path(out) / name / label / f"seed{seed}"
-            jobs.append((loop.deck("open", corner, vin, design.SPAN, parts, mismatch=True), folder,
+            jobs.append((loop.deck("open", corner, vin, design.SPAN, mismatch=True), folder,
                          loop.OPEN_FIGURES, seed))
             keys.append((name, label, folder))
     spice.run_many(jobs, workers=workers)

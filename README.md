@@ -2,8 +2,8 @@
 
 bayline is a Python library of SKY130 layout primitives for thick-oxide
 (g5v0d10v5) analog design: current mirrors, matched transistor arrays with
-dummies, guard rings and, in later releases, common-centroid differential
-pairs. Each primitive is a Jinja2 SPICE template that batch ngspice runs, plus
+dummies, common-centroid differential pairs, guard rings and MIM capacitors.
+Each primitive is a Jinja2 SPICE template that batch ngspice runs, plus
 Python that writes the Magic Tcl which draws it. The library is proved on the
 all-MOS linear voltage-to-current converter of Imbrea at 3.3 V, built only
 from these primitives.
@@ -13,12 +13,18 @@ from these primitives.
 A fresh clone needs two commands:
 
     make        # builds the converter's netlists and layouts, then runs signoff run signoff/vi_converter.toml
-    make test   # unit tests, the same build, the ring rule, the whole signoff run and the wire RC check, then prints signoff/pending
+    make test   # unit tests, the same build, the ring rule, the whole signoff run, the wire RC check,
+                # the loop and start-up benches on the converter's schematic, then prints signoff/pending
 
-Three schematic studies run outside `make test`:
+The two schematic benches of `make test` also run alone:
+
+    make loop      # loop gain, poles and closed-loop bandwidth at seven corners and three span points
+    make startup   # the converter from a 10 us supply ramp at ss -30 C and ff 130 C
+
+`make loop SPAN="1.05 1.35"` runs the loop bench over another span. Two
+schematic studies run outside `make test`:
 
     make study WORKERS=8         # the operating-point study of doc/design_study.rst, about 10 minutes
-    make loop SPAN="1.05 1.25"   # loop gain and closed-loop bandwidth at seven corners and three span points
     make core                    # Ires and G of equation (5) against the simulated core at seven corners
 
 `WORKERS=N` sets how many ngspice runs go at once, each on one thread.
@@ -51,12 +57,12 @@ failing item is listed in signoff/pending, which `make test` prints.
 |---|---|
 | `bayline/` | the library: `tech` (layout rules), `magic` (Tcl writer), `layout` (geometry), `spice` (templates and the ngspice runner), `measure` (figures from simulation data), `primitives/` |
 | `bayline/templates/` | Jinja2 SPICE templates, a subcircuit and a bench for each primitive |
-| `blocks/vi_converter/` | `design.py` (records, operating point, Ires and G), `generator.py` (the VBIAS generator's cell and decks), `build.py` (netlists, benches, layouts and the VBIAS and device tables into build/), `study.py`, `loop.py` and `core.py` (schematic studies) |
+| `blocks/vi_converter/` | `design.py` (records, operating point, Ires and G), `generator.py` (the VBIAS generator's cell and decks), `converter.py` (the converter's schematic), `build.py` (netlists, benches, layouts and the characterisation tables into build/), `loop.py` and `startup.py` (schematic benches), `study.py` and `core.py` (schematic studies) |
 | `benches/` | sign-off decks, rendered from `blocks/vi_converter/templates/` and committed by `make views` |
-| `views/` | rendered netlists, the VBIAS table and the device characterisation table, committed, each naming its generator |
+| `views/` | rendered netlists of the cells and the converter, the VBIAS, device, Miller capacitor and input pair tables, committed, each naming its generator |
 | `signoff/` | configuration, the locked limits and the pending list |
 | `rules/` | the guard-ring rule (KLayout Python) and the list of cells with their body nets, run by `make rings` |
-| `doc/` | primitives, the output mirror, the core and generator cells, the guard-ring rule, device characterisation and the loop bench, the operating-point study, design review table |
+| `doc/` | primitives, the output mirror, the core and generator cells, the amplifier and its loop, the guard-ring rule, device characterisation and the loop bench, the operating-point study, design review table |
 | `tests/` | pytest, with own inputs in `tests/cases/`, files from elsewhere in `tests/fixtures/` and the patches of signoff's faults in `tests/faults/` |
 
 Everything built goes to `build/`, which git ignores.
