@@ -125,6 +125,17 @@ def crossover(frequency, gain):
     return log_interpolate(frequency, index, fraction), float(margin)
 
 
+def phase_at(frequency, response, at):
+    """Phase (degrees) of a response at a frequency inside the sweep, unwrapped from the
+    first point and interpolated in log frequency."""
+    frequency, response = checked_response(frequency, response)
+    at = finite(at, "frequency")
+    if not frequency[0] <= at <= frequency[-1]:
+        raise MeasureError(f"{at:.4g} Hz lies outside the sweep ({frequency[0]:.4g} to {frequency[-1]:.4g} Hz)")
+    phase = np.degrees(np.unwrap(np.angle(response)))
+    return float(np.interp(np.log(at), np.log(frequency), phase))
+
+
 def relative_db(values):
     return 20 * np.log10(np.abs(values) / np.abs(values[0]))
 

@@ -5,10 +5,9 @@ The amplifier forces N1's drain (D1) to VIN. The first stage is the PMOS pair
 P1/P2 on a 2 µA tail from P9, with P1 at VIN, P2 at D1 and the NMOS mirror
 N3/N4 as its load. Its output X drives N5, whose drain is the gate node G1 of
 the output mirror's P3 to P5. A MIM Miller capacitor from G1 in series with a
-triode NMOS nulling device to X compensates the loop, and a second MIM
-capacitor holds VBIAS to VSS. Every part is drawn by the library's own
-primitives, and the whole converter is rendered as one schematic,
-views/vi_converter.spice.
+triode NMOS nulling device to X compensates the loop. Every part is drawn by
+the library's own primitives, and the whole converter is rendered as one
+schematic, views/vi_converter.spice.
 
 Every loop, start-up and capacitor figure in this document comes from
 ``make loop``, ``make startup`` and ``make characterisation`` on the commit
@@ -45,10 +44,10 @@ Cells
      - 90.4
      - p tap on VSS
    * - nulling
-     - one 3.2/1 NMOS finger, gate at VBIAS
+     - one 2.8/1 NMOS finger, gate at VBIAS
      - ``DAD``
-     - 7.12 × 5.58
-     - 39.7
+     - 7.12 × 5.18
+     - 36.9
      - p tap on VSS
    * - miller
      - MIM capacitor, 19.1 µm square plate, top plate on G1
@@ -56,22 +55,16 @@ Cells
      - 19.38 × 20.04
      - 388.4
      - none
-   * - bypass
-     - MIM capacitor, 20 µm by 5 µm plate, top plate on VBIAS
-     - none
-     - 20.28 × 5.94
-     - 120.5
-     - none
 
 P8 and P9, the IBIAS diode and the tail, sit in the bias mirror of the
 vbias_generator cell (Core and generator cells). The sizes and areas are the
 bounding boxes of the GDS files that ``make layouts`` writes and the
 ``area_um2`` figures of ``signoff run``, in which every cell above passes
-DRC, LVS and extraction. The two capacitors use metal 3 and metal 4 alone,
-so that the converter's layout can place them over the output mirror and the
-generator's PMOS row. The ring rule holds every cell with devices to its
-body net, and ``rules/cells.toml`` declares the two capacitors as cells with
-no devices (Guard-ring rule).
+DRC, LVS and extraction. The Miller capacitor uses metal 3 and metal 4
+alone, so that the converter's layout can place it over the output mirror.
+The ring rule holds every cell with devices to its body net, and
+``rules/cells.toml`` declares the capacitor as a cell with no devices
+(Guard-ring rule).
 
 .. list-table::
    :header-rows: 1
@@ -91,8 +84,7 @@ no devices (Guard-ring rule).
    * - D1
      - the drains of N1 and P4, the gate of P2
    * - VBIAS
-     - the generator's output, the gates of N1 and of the nulling device, the
-       bypass capacitor
+     - the generator's output, the gates of N1 and of the nulling device
 
 Converter schematic
 -------------------
@@ -109,39 +101,38 @@ layout yet.
 The benches place the same netlist. The loop bench renders it with P2's gate
 on a port of its own (SENSE), so that the loop can be broken between D1 and
 P2's gate, and the study can render it with VBIAS on a port held by an ideal
-source. At the corners whose limits set a low or high cap, both MIM plates
-are scaled by the kit's MIM factor (0.8807 at ff, 1.1268 at ss), as in the
+source. At the corners whose limits set a low or high cap, the Miller plate
+is scaled by the kit's MIM factor (0.8807 at ff, 1.1268 at ss), as in the
 operating-point study.
 
 Sizing
 ------
 
-The study chose P1/P2 at 2/1, N5 at 20/1 and a 3/1 nulling device, and put no
-capacitor on VBIAS. Drawn as primitives, these changed as follows.
+The study chose P1/P2 at 2/1, N5 at 20/1 and a 3/1 nulling device. Drawn as
+primitives, these changed as follows.
 
-* **Pair.** Four fingers of 0.5/1 gave 4 % less gm1 than one 2/1 finger,
-  because a narrow finger loses more of its width at the edges and falls in
-  another model bin. The least closed-loop bandwidth (tt 130 °C, span
-  bottom) then fell to 5.72 MHz, under the 6 MHz that the budget asks of the
-  schematic. A 0.6 µm finger restores gm1 to within 2 % of the study's
-  (10.58 µS against 10.35 µS there). P2's gate, 2.4 µm² in all, adds 3.3 fF
-  to D1.
+* **Pair.** Four fingers of 0.5/1 gave 4 % less gm1 than one 2/1 finger in
+  the kit's combined library, because 0.5 µm and 2 µm fall in different
+  width bins there. The least closed-loop bandwidth (tt 130 °C, span bottom)
+  then fell to 5.72 MHz, under the 6 MHz that the budget asks of the
+  schematic. A 0.6 µm finger restores gm1 to within 2 % of the study's at
+  the hot span bottoms (10.58 µS against 10.35 µS at tt 130 °C) and raises
+  it by 4.3 % at ff −30 °C, span top. P2's gate, 2.4 µm² in all, adds
+  3.3 fF to D1.
 * **N5.** Four fingers of 5/1 lost 5 % of gm5 and 2° at ff −30 °C, span top.
   Two fingers of 10/1 stay within 2 % of one 20/1 finger.
-* **VBIAS bypass.** The generator's 0.9/20 diode, fed by about 6 µA, leaves
-  VBIAS at about 100 kΩ. N1's gate-drain capacitance couples D1 into VBIAS,
-  and the nulling device's gate couples X into it, and N1 turns every
-  millivolt on VBIAS into current on D1. Measured with G1 held at AC ground,
-  D1's impedance then fell 3 dB at 67 MHz to 80 MHz at the −30 °C span tops,
-  so the crossover sat at about 0.6 of N1's drain pole. A 20 µm by 5 µm MIM
-  plate (0.21 pF) from VBIAS to VSS puts that pole at 122 MHz to 125 MHz. The
-  crossover at those corners then follows gm4/gN1 without the extra load on
-  D1, and rises from about 41 MHz to 50 MHz to 58 MHz.
-* **Nulling device.** With VBIAS bypassed, the 3/1 device put the crossover
-  at ss −30 °C, span top at 58.2 MHz, 0.49 of the split G1 pole, because its
-  9.3 kΩ there holds the loop gain near 0 dB over a wide band. A 3.5/1 device
-  left 58.4° at ff −30 °C, span top. A 3.2/1 device keeps 61.6° there and
-  puts the fastest crossover at 0.41 of the G1 pole.
+* **Nulling device.** With the wider pair the 3/1 device kept 64.4° at
+  ff −30 °C, span top, and 58.3° with 0.5 µm of diffusion on every finger.
+  A 2.8/1 device, 3.9 kΩ to 10.0 kΩ over the corners, gives 67.0° and
+  60.8°, with the least bandwidth at 6.16 MHz.
+
+A 0.2 pF MIM capacitor from VBIAS to VSS was tried and taken out again. The
+generator's 0.9/20 diode leaves VBIAS at about 100 kΩ, and N1's gate-drain
+capacitance and the nulling device's gate couple D1 and X into it. The
+capacitor removed that load from D1 and so raised the crossover at the
+−30 °C span tops to 50 MHz to 58 MHz, but it added no margin and cost 2° to
+7° in the checks with diffusion and with the kit's second library (review
+cases Y1 to Y3 in the design review table).
 
 The pair and N3/N4 are sized for gm1 and for the poles of D1 and of the
 N3/N4 mirror, not for offset. The mirror pole, gm(N3) over the gate
@@ -164,7 +155,10 @@ loop between D1 and P2's gate and measures the return ratio by Middlebrook's
 double injection. A third AC run of the same deck grounds G1 through a 1 F
 capacitor, which is 1e-30 F during the first two runs, and drives a current
 into D1, so that D1's impedance is taken with P4 idle and P2's gate on the
-node. The closed form reads Iout/VIN. The command prints a line for each
+node. That impedance is no single pole, because the load through VBIAS and
+through P2 changes with frequency, so N1's drain pole is taken as the single
+pole that lags as much as D1's impedance does at the crossover. Holding the
+crossover to half of it holds that lag to 26.6°. The closed form reads Iout/VIN. The command prints a line for each
 case and exits 1 unless every case has at least 55° of phase margin and the
 fastest case crosses over at no more than half of the split G1 pole and of
 N1's drain pole.
@@ -179,25 +173,25 @@ N1's drain pole.
    * - closed-loop bandwidth
      - first fall of Iout/VIN 3 dB under its value at 10 Hz
    * - split G1 pole
-     - (gm3 + gm5)/(2π·Cg1), with N5 taken as a diode through the Miller
-       capacitor and Cg1 the gate capacitance of P3 to P5 and the drain
-       capacitance of P3 and N5
+     - (gm3 + gm5)·Cc/(2π(Cx·Cg1 + Cc(Cx + Cg1))), with Cg1 the gate
+       capacitance of P3 to P5 and the drain capacitance of P3 and N5, and
+       Cx the gate capacitance of N5 and the drain capacitance of N4 and P2
    * - N1's drain pole
-     - first fall of D1's impedance 3 dB under its value at 10 Hz, G1 at AC
-       ground
+     - crossover / tan(lag), with the lag of D1's impedance at the crossover,
+       G1 at AC ground
    * - N3/N4 mirror pole
      - gm(N3) over the gate capacitance of N3 and N4 and the drain
        capacitance of N3 and P1
 
 tests/test_loop_bench.py runs the fastest case and measures D1's impedance
 again in a deck of its own, where G1 is held by a source at the voltage of the
-closed loop's operating point. The two poles agree within 2 %. The same file
-holds the G1 pole estimate with P3 alone on G1 against the pole of G1's
-impedance in an AC run, within 15 %. The op-point drain capacitances of the
-kit's model miss most of D1's load, so D1's pole is measured rather than
-estimated from them: at ff −30 °C, span top they sum to 4.6 fF with P2's
-gate, while the measured pole and the node's conductance of about 10 µS
-imply about 13 fF.
+closed loop's operating point. The two lags at the crossover agree within
+0.05°. The same file holds the G1 pole estimate with P3 alone on G1 against
+the pole of G1's impedance in an AC run, within 15 %. D1's pole is measured
+rather than estimated from the op-point capacitances of the kit's model,
+which sum to 4.6 fF with P2's gate at ff −30 °C, span top, while the load
+through VBIAS makes the node lag as a pole at about 90 MHz would, about
+17 fF on its 10 µS.
 
 .. list-table::
    :header-rows: 1
@@ -211,176 +205,252 @@ imply about 13 fF.
      - fc / D1 pole
    * - tt
      - bottom
-     - 8.34
-     - 80.0°
-     - 12.25
-     - 0.085
-     - 0.026
+     - 8.31
+     - 77.6°
+     - 12.78
+     - 0.095
+     - 0.125
    * - tt
      - middle
-     - 11.21
-     - 77.0°
-     - 17.85
-     - 0.112
-     - 0.044
+     - 10.95
+     - 74.0°
+     - 18.48
+     - 0.123
+     - 0.170
    * - tt
      - top
-     - 15.60
-     - 72.0°
-     - 25.28
-     - 0.154
-     - 0.077
+     - 14.81
+     - 69.3°
+     - 25.75
+     - 0.164
+     - 0.222
    * - tt −30 °C
      - bottom
-     - 18.19
-     - 87.6°
-     - 18.36
-     - 0.150
-     - 0.082
+     - 17.25
+     - 85.2°
+     - 19.65
+     - 0.161
+     - 0.241
    * - tt −30 °C
      - middle
-     - 28.80
-     - 83.8°
-     - 25.17
-     - 0.236
-     - 0.175
+     - 26.16
+     - 84.0°
+     - 26.66
+     - 0.241
+     - 0.318
    * - tt −30 °C
      - top
-     - 45.13
-     - 73.1°
-     - 30.78
-     - 0.367
-     - 0.363
-   * - tt 130 °C
-     - bottom
-     - 4.34
-     - 80.5°
-     - 6.11
-     - 0.063
-     - 0.012
-   * - tt 130 °C
-     - middle
-     - 5.11
-     - 79.2°
-     - 7.78
-     - 0.072
-     - 0.016
-   * - tt 130 °C
-     - top
-     - 6.12
-     - 77.4°
-     - 10.15
-     - 0.084
-     - 0.021
-   * - ss −30 °C
-     - bottom
-     - 15.78
-     - 95.5°
-     - 14.44
-     - 0.134
-     - 0.072
-   * - ss −30 °C
-     - middle
-     - 26.75
-     - 94.8°
-     - 20.82
-     - 0.226
-     - 0.162
-   * - ss −30 °C
-     - top
-     - 48.65
-     - 81.2°
-     - 26.42
-     - 0.407
-     - 0.388
-   * - ss 130 °C
-     - bottom
-     - 4.46
-     - 79.8°
-     - 6.45
-     - 0.072
-     - 0.016
-   * - ss 130 °C
-     - middle
-     - 5.45
-     - 77.9°
-     - 8.68
-     - 0.086
-     - 0.022
-   * - ss 130 °C
-     - top
-     - 6.82
-     - 75.1°
-     - 11.92
-     - 0.105
-     - 0.031
-   * - ff −30 °C
-     - bottom
-     - 21.46
-     - 80.3°
-     - 23.18
-     - 0.173
-     - 0.098
-   * - ff −30 °C
-     - middle
-     - 32.76
-     - 73.5°
-     - 30.43
-     - 0.262
-     - 0.202
-   * - ff −30 °C
-     - top
-     - 47.60
-     - 61.6°
-     - 35.89
-     - 0.378
-     - 0.390
-   * - ff 130 °C
-     - bottom
-     - 4.96
-     - 79.6°
-     - 7.22
-     - 0.069
-     - 0.013
-   * - ff 130 °C
-     - middle
-     - 5.83
+     - 41.19
      - 78.2°
-     - 9.14
+     - 31.97
+     - 0.377
+     - 0.437
+   * - tt 130 °C
+     - bottom
+     - 4.37
+     - 80.4°
+     - 6.16
+     - 0.071
+     - 0.043
+   * - tt 130 °C
+     - middle
+     - 5.16
+     - 78.8°
+     - 7.91
+     - 0.081
+     - 0.056
+   * - tt 130 °C
+     - top
+     - 6.17
+     - 76.7°
+     - 10.37
+     - 0.095
+     - 0.073
+   * - ss −30 °C
+     - bottom
+     - 15.34
+     - 93.8°
+     - 15.27
+     - 0.146
+     - 0.221
+   * - ss −30 °C
+     - middle
+     - 24.89
+     - 94.9°
+     - 21.88
+     - 0.235
+     - 0.299
+   * - ss −30 °C
+     - top
+     - 46.80
+     - 85.6°
+     - 27.14
+     - 0.439
+     - 0.447
+   * - ss 130 °C
+     - bottom
+     - 4.48
+     - 80.5°
+     - 6.40
+     - 0.081
+     - 0.033
+   * - ss 130 °C
+     - middle
+     - 5.49
+     - 78.6°
+     - 8.67
+     - 0.097
+     - 0.045
+   * - ss 130 °C
+     - top
+     - 6.88
+     - 75.8°
+     - 11.98
+     - 0.118
+     - 0.062
+   * - ff −30 °C
+     - bottom
+     - 19.98
+     - 77.9°
+     - 24.95
+     - 0.183
+     - 0.262
+   * - ff −30 °C
+     - middle
+     - 29.35
+     - 74.2°
+     - 32.53
+     - 0.266
+     - 0.341
+   * - ff −30 °C
+     - top
+     - 42.78
+     - 67.0°
+     - 37.84
+     - 0.385
+     - 0.461
+   * - ff 130 °C
+     - bottom
+     - 4.99
+     - 78.5°
+     - 7.42
      - 0.078
-     - 0.017
+     - 0.066
+   * - ff 130 °C
+     - middle
+     - 5.86
+     - 76.6°
+     - 9.44
+     - 0.089
+     - 0.084
    * - ff 130 °C
      - top
-     - 6.97
-     - 76.3°
-     - 11.80
-     - 0.091
-     - 0.023
+     - 6.96
+     - 74.2°
+     - 12.15
+     - 0.103
+     - 0.105
 
-The least phase margin is 61.6° at ff −30 °C, span top. The crossover runs
-from 4.34 MHz (tt 130 °C, bottom) to 48.65 MHz (ss −30 °C, top), and at that
-fastest case it lies at 0.407 of the split G1 pole (119.4 MHz) and 0.388 of
-N1's drain pole (125.3 MHz). The least closed-loop bandwidth is 6.11 MHz at
-tt 130 °C, span bottom, and the greatest peaking is 0.03 dB. Iout at the
-span top runs from 80.6 µA (ss 130 °C) to 112.4 µA (ff −30 °C), as in the
-operating-point study, because none of the changes moves the DC point.
+The least phase margin is 67.0° at ff −30 °C, span top. The crossover runs
+from 4.37 MHz (tt 130 °C, bottom) to 46.80 MHz (ss −30 °C, top), and at that
+fastest case it lies at 0.439 of the split G1 pole (106.5 MHz) and 0.447 of
+N1's drain pole (104.7 MHz, a lag of 24.1°). The greatest share of N1's drain
+pole, 0.461, is at ff −30 °C, span top. The least closed-loop bandwidth is
+6.16 MHz at tt 130 °C, span bottom, and no case peaks by more than 0.01 dB.
+Iout at the span top runs from 80.6 µA (ss 130 °C) to 112.4 µA (ff −30 °C),
+as in the operating-point study, because none of the changes moves the DC
+point.
 
-The split G1 pole is an estimate that leaves out the capacitance on X, which
-N5's gate loads and which the Miller capacitor ties to G1 at these
-frequencies. The fastest case's 0.407 leaves room for a pole about 19 %
-lower before it reaches half.
+Margins under mismatch
+----------------------
+
+The two fastest cases were run with 30 mismatch samples (the kit's mismatch
+sections, seeds 1 to 30), the decks of the operating-point study's margin
+step, once on the commit that adds this document.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Least margin
+     - Mean − 3σ
+     - Crossover (MHz)
+     - Greatest fc / G1 pole
+     - Greatest fc / D1 pole
+   * - ss −30 °C, top
+     - 56.2°
+     - 60.7°
+     - 35.3 to 83.6
+     - 0.793
+     - 0.658
+   * - ff −30 °C, top
+     - 64.7°
+     - 63.2°
+     - 36.9 to 52.8
+     - 0.480
+     - 0.528
+
+Every sample keeps 55°, and ff −30 °C, span top keeps 63.2° at mean − 3σ.
+At ss −30 °C, span top the crossover moves by more than a factor of two and
+passes half of both poles in some samples. There the loop gain above the
+nulling zero, gm1·Rz·gm5/(gm3 + gm5)·gm4/gN1, is about 2, and it is 1.5 at
+ff −30 °C, so the loop gain stays near 0 dB over a wide band and a small
+change of gain moves the crossover far along it. The half-pole rule is held
+on the nominal cases, and the spread is listed as
+``project:weakness:loop_mismatch``. A gm1 that holds over temperature, or a
+smaller Rz with a larger Miller capacitor, are the levers, and the span
+study sizes the first stage and the compensation again.
+
+Diffusion and the second library
+--------------------------------
+
+Two checks of the plan were run once with the loop bench on the commit that
+adds this document, not kept in the project: 0.5 µm of drain and source
+diffusion on every finger (the ``diffusion`` option), and the kit's
+libs.tech/ngspice library in place of libs.tech/combined at ff −30 °C,
+ss −30 °C and the 130 °C span bottoms.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Least margin
+     - Least bandwidth (MHz)
+     - Fastest crossover (MHz)
+     - fc / G1 pole, fc / D1 pole there
+   * - schematic (``make loop``)
+     - 67.0° (ff −30 °C, top)
+     - 6.16
+     - 46.8 (ss −30 °C, top)
+     - 0.439, 0.447
+   * - 0.5 µm of diffusion
+     - 60.8° (ff −30 °C, top)
+     - 6.21
+     - 41.8 (ss −30 °C, top)
+     - 0.393, 0.602
+   * - second library
+     - 54.8° (ff −30 °C, top)
+     - 6.13
+     - 64.4 (ff −30 °C, top)
+     - 0.604, 0.627
+
+With diffusion the margin holds, and D1 lags by 31° at the crossover, so the
+half-pole rule on D1 is not met there. With the second library the margin
+at ff −30 °C, span top falls to 54.8°, against 59.0° for the study's point in
+the reviewer's deck, because that library gives the 0.6 µm fingers 9 % more
+gm1 at that case than one 2/1 finger. The miss is listed as
+``project:weakness:second_library``, and the margins after extraction wait
+for the converter's layout (``project:review:V3``).
 
 Against the study's loop model
 ------------------------------
 
 The operating-point study ran the same loop bench on a converter assembled
 in the deck from its parts, with P1/P2 as one 2/1 finger each, N5 as one
-20/1 finger, a 3/1 nulling device and no bypass capacitor. The steps below
-take that point to the drawn one at the two comparison cases, each line with
-one more change. They were run once with the study's record switch
-(``study.changed``), not kept in the project, and with a 1.1 µm square plate
-(about 5 fF) standing in for the absent bypass capacitor, which alone moved
-the ff −30 °C crossover from the study's 39.50 MHz to 39.77 MHz.
+20/1 finger and a 3/1 nulling device. The steps below take that point to the
+drawn one at the two comparison cases, each line with one more change. They
+were run once with the study's record switch (``study.changed``), not kept
+in the project. The first line reproduces the study's figures.
 
 .. list-table::
    :header-rows: 1
@@ -388,45 +458,43 @@ the ff −30 °C crossover from the study's 39.50 MHz to 39.77 MHz.
    * - Step
      - ff −30 °C, top: fc (MHz), margin
      - ss 130 °C, bottom: fc (MHz), margin
-     - D1 pole at ff −30 °C, top (MHz)
+     - D1 lag at ff −30 °C, top
    * - study point
-     - 39.77, 66.4°
+     - 39.50, 66.1°
      - 4.46, 80.3°
-     - 69.7
+     - 24.4°
    * - pair as 4 × 0.6/1, ABBA over BAAB
-     - 41.55, 64.9°
-     - 4.49, 80.2°
-     - 67.3
+     - 41.26, 64.7°
+     - 4.50, 80.2°
+     - 25.3°
    * - N5 as 2 × 10/1
-     - 41.38, 64.6°
+     - 41.09, 64.4°
      - 4.48, 80.0°
-     - 67.3
-   * - bypass capacitor on VBIAS
-     - 50.02, 63.5°
-     - 4.46, 80.3°
-     - 121.9
-   * - nulling device 3.2/1 (the design)
-     - 47.60, 61.6°
-     - 4.46, 79.8°
-     - 121.9
+     - 25.2°
+   * - nulling device 2.8/1 (the design)
+     - 42.78, 67.0°
+     - 4.48, 80.5°
+     - 25.2°
 
 At ss 130 °C, span bottom the drawn converter and the study agree within
-0.5 %, because there gN1 is large, D1's pole lies near 280 MHz and the
-crossover follows gm1/Cc. At ff −30 °C, span top the crossover rises by 20 %.
-The wider pair adds 4 % of gm1, and the bypass removes the load that VBIAS
-put on D1, which had held the loop gain down near the crossover. The margin
-falls by 4.8° over the four steps, 1.9° of it with the smaller nulling
-resistance.
+0.5 %, because there gN1 is large, D1 hardly lags and the crossover follows
+gm1/Cc. At ff −30 °C, span top the crossover rises by 8 %: the wider pair
+adds 4 % of gm1, and the larger nulling resistance holds the loop gain up
+above the zero. The larger resistance also moves the zero down, which gives
+back more margin than the pair took.
 
 The plan's loop model with an ideal first stage (shared/studies/loop_model.py)
 was run at both cases with this bench's gm1, nulling resistance, Miller
-capacitance and VBIAS. At ss 130 °C, span bottom it gave 4.44 MHz and 80.6°,
-against 4.46 MHz and 79.8°. At ff −30 °C, span top it gave 44.37 MHz and
-50.3°, against 47.60 MHz and 61.6°. The model puts 14.7 fF on D1 and 55 fF
-of wiring on G1, where the schematic has about 8 fF and none. With
-``--cv1 1e-18`` the model gave 51.96 MHz and 64.3°, within 9 % and 2.7° of
-the bench, and the rest is the real first stage that the model lacks (the
-pair's capacitance on X and the N3/N4 mirror pole).
+capacitance and VBIAS. At ss 130 °C, span bottom it gave 4.44 MHz and 81.5°,
+against 4.48 MHz and 80.5°, and tests/test_loop_bench.py keeps that run as a
+fixture. At ff −30 °C, span top it gave 48.12 MHz and 53.4°, against
+42.78 MHz and 67.0°. The model loads D1 with a fixed 14.7 fF and G1 with
+55 fF of wiring, and puts its first-stage pole at 1.5 MΩ and 50 fF. With
+``--cv1 1e-18`` it gave 59.23 MHz and 66.2°. The two runs bracket the bench:
+with the model's D1 load the crossover comes within 12 % but the margin is
+13.6° lower, because of the extra load on G1, and without it the margin
+agrees within 1° but the crossover is 38 % higher, because the bench's D1
+lags by 25° at its crossover through the load that VBIAS puts on it.
 
 Start-up
 --------
@@ -451,17 +519,17 @@ within 1 mV.
      - bottom
      - 97.15
      - +0.0000 %
-     - 9.35
+     - 9.32
    * - ss −30 °C
      - middle
      - 100.84
      - +0.0001 %
-     - 9.38
+     - 9.34
    * - ss −30 °C
      - top
      - 104.84
      - +0.0000 %
-     - 9.40
+     - 9.36
    * - ff 130 °C
      - bottom
      - 88.25
@@ -471,12 +539,12 @@ within 1 mV.
      - middle
      - 94.64
      - +0.0000 %
-     - 9.20
+     - 9.17
    * - ff 130 °C
      - top
      - 100.81
      - −0.0000 %
-     - 9.24
+     - 9.21
 
 The converter reached its operating point in every case, with VBIAS, D1 and
 G1 within 1 µV of it. Iout follows the supply as it rises and enters the 1 %

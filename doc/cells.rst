@@ -134,10 +134,9 @@ before wiring for the rest of the amplifier under the 3000 µm² area row.
 A mirror of 5:1:3 fingers would roughly halve P8 to P10, but P10's headroom
 sets VBIAS at ss 130 °C, so that needs the operating-point study again.
 
-The amplifier's MOS cells (Amplifier and loop) add 242 µm²: the input pair
+The amplifier's MOS cells (Amplifier and loop) add 239 µm²: the input pair
 85.6 µm², the N3/N4 mirror 26.5 µm², N5 90.4 µm² and the nulling device
-39.7 µm². The seven MOS cells then take 1817 µm², and with 15 % for wiring
+36.9 µm². The seven MOS cells then take 1815 µm², and with 15 % for wiring
 about 2090 µm², under the 2400 µm² target. The Miller capacitor (388.4 µm²)
-and the VBIAS bypass capacitor (120.5 µm²) use metal 3 and metal 4 alone and
-are to lie over the output mirror and the generator, so they add no area
-once placed there.
+uses metal 3 and metal 4 alone and is to lie over the output mirror, so it
+adds no area once placed there.

@@ -257,11 +257,12 @@ A series voltage source and a shunt current source sit at the break, both
 zero at DC, and two AC runs give Tv and Ti, combined as
 T = (Tv·Ti − 1)/(Tv + Ti + 2). A third AC run grounds G1 through a
 capacitor that is 1e-30 F in the first two runs and 1 F in the third, drives
-the shunt source alone and reads N1's drain impedance, whose first fall of
-3 dB is N1's drain pole. The G1 pole is estimated as
-(gm3 + gm5)/(2π·Cg1), with N5 taken as a diode through the Miller capacitor
-and Cg1 the gate capacitance of P3, P4 and P5 plus the drain capacitance of
-P3 and N5. The closed form reads Iout/VIN. Its sweep stops at 1 GHz, because
+the shunt source alone and reads N1's drain impedance. N1's drain pole is the
+single pole that lags as much as that impedance does at the crossover. The
+split G1 pole is estimated as (gm3 + gm5)·Cc/(2π(Cx·Cg1 + Cc(Cx + Cg1))),
+with Cg1 the gate capacitance of P3, P4 and P5 plus the drain capacitance of
+P3 and N5, and Cx the gate capacitance of N5 plus the drain capacitance of N4
+and P2. The closed form reads Iout/VIN. Its sweep stops at 1 GHz, because
 above about 5 GHz the gate feedthrough from the ideal VIN source rises above
 the DC transfer and would read as peaking. ``bayline.measure.crossover``
 takes the last downward crossing of \|T\| = 1 and the phase margin there,
@@ -285,10 +286,10 @@ crossover within 15 % of the formula under Amplifier in the architecture
 (from the bench's own gm1, gm3, gm4, gm5, gN1 and capacitance) and of the
 plan's ideal-first-stage loop model run with the same gm1, nulling
 resistance and capacitance (saved in tests/fixtures/). There the bench
-crossed at 4.46 MHz, against 4.74 MHz from the formula and 4.44 MHz from the
+crossed at 4.48 MHz, against 4.74 MHz from the formula and 4.44 MHz from the
 model. The same test holds the supply current within 3 % of the sum of the
 branches
 (2·Iout + I1/4 + IBIAS with the tail and the generator's feed), checks the
 G1 pole estimate with P3 alone on G1 against the pole of G1's impedance in an
 AC run at ss 130 °C (6.95 MHz against 7.02 MHz), and measures N1's drain
-pole at ss −30 °C, span top again with G1 held by a voltage source.
+lag at ss −30 °C, span top again with G1 held by a voltage source.

@@ -29,7 +29,7 @@ First review of the plan
        ``make test``) at seven corners and three span points, which fails
        unless the fastest case crosses over at no more than half of the G1
        pole estimate and of N1's measured drain pole. The fastest case,
-       ss −30 °C, span top, lies at 0.407 and 0.388 of them (Amplifier and
+       ss −30 °C, span top, lies at 0.439 and 0.447 of them (Amplifier and
        loop). The ac bench on the extracted converter is not built yet
        (``project:review:R1``). The operating-point study put P3 back at a
        quarter of P4, because with the nulling device and the Miller
@@ -143,8 +143,8 @@ exists. The table keeps the cases that held.
        N1 is already saturated (vdsat 1.08 V). The spread of 7.4 is far above
        the 2.5 that one capacitor can absorb. The operating-point study
        reports gN1 and gm4/gN1 at every corner, and the loop bench on the
-       converter's schematic holds 61.6° at the least with crossovers from
-       4.34 MHz to 48.65 MHz (Amplifier and loop).
+       converter's schematic holds 67.0° at the least with crossovers from
+       4.37 MHz to 46.80 MHz (Amplifier and loop).
    * - S2
      - Only the output mirror is sampled for mismatch, yet the supply row has
        about 2 % of margin at ff −30 °C, where about 2.2 µA more Iout reaches
@@ -361,8 +361,9 @@ The nulling device was worked through once more with a real first stage.
        moved its gate from VDD to VBIAS, which rises with temperature, and
        sized it 3/1. It measured 6.3 kΩ to 9.2 kΩ at the −30 °C corners, where
        the zero sets the margin, and 3.6 kΩ to 5.0 kΩ at 130 °C, where the
-       crossover lies far below the zero (Operating-point study). With VBIAS
-       bypassed the device became 3.2/1 (Amplifier and loop).
+       crossover lies far below the zero (Operating-point study). With the
+       drawn pair the device became 2.8/1, 3.9 kΩ to 10.0 kΩ over the
+       corners (Amplifier and loop).
    * - U4
      - ss −30 °C at 3.6 V lies inside the supply range but outside the seven
        locked corners.
@@ -552,3 +553,87 @@ W10 found nothing to fix.
      - none
      - None.
      - None.
+
+Review of the drawn amplifier
+-----------------------------
+
+The amplifier as first drawn was worked through by one reviewer with no part
+in it, given the plan and the change with the converter's rendered
+schematic. The change then held P1/P2 as four 0.6/1 fingers each, N5 as two
+10/1 fingers, a 0.2 pF MIM capacitor from VBIAS to VSS and a 3.2/1 nulling
+device. The reviewer wrote decks of its own, reproduced the plan's point
+(66.1°, 6.04 MHz, 60.3° with diffusion, 59.0° with the kit's second library)
+and the change's own loop figures, and ran the fastest cases with 30 mismatch
+samples, with 0.5 µm of diffusion on every finger and with the kit's
+libs.tech/ngspice library. Its start-up runs (10 µs, 1 µs and 100 ns ramps),
+the DC point at the span top (equal to the plan's within 1 nA at every
+corner), N5's gm (within 1.7 % of one 20/1 finger) and the bandwidth under
+mismatch at tt 130 °C, span bottom (5.46 MHz at the least) found no fault.
+Y1 to Y3 led to the removal of the bypass capacitor and a 2.8/1 nulling
+device.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Y1
+     - With the kit's second library at ff −30 °C, span top, the change gave
+       46.2° at a 68.5 MHz crossover, against 59.0° for the plan's point in
+       the same deck, and 39.7° at the least over 30 samples. The bypass
+       capacitor alone took the plan's point to 52.1°, and the pair and N5
+       alone to 54.1°.
+     - serious
+     - The bypass capacitor was removed and the nulling device made 2.8/1.
+       No variant that kept the 6 MHz schematic bandwidth reached 55° in
+       that library, and a first stage whose gm1 holds over temperature is
+       the lever that the span study takes.
+     - A one-off run of the loop bench with the second library gave 54.8°
+       (Amplifier and loop), listed as ``project:weakness:second_library``.
+   * - Y2
+     - With 0.5 µm of diffusion on every finger the change gave 54.2° at
+       ff −30 °C, span top, and 47.6° at mean − 3σ over 30 samples.
+     - serious
+     - As Y1. The reviewer measured 60.8° with diffusion for the 2.8/1
+       device without the bypass, and 56.2° at mean − 3σ.
+     - A one-off run of the loop bench with diffusion (Amplifier and loop).
+       The margins after extraction wait for the converter's layout
+       (``project:review:V3``).
+   * - Y3
+     - The bypass capacitor met the half-pole rule by moving the 3 dB point
+       of N1's drain impedance. Without it that impedance is no single
+       pole: its phase at the 3 dB point was −29° rather than −45°, and at
+       the crossover it lagged by 22.4° (ss −30 °C, span top), against 20.3°
+       with the bypass. The bypass raised the crossover and added no margin.
+     - serious
+     - The bypass capacitor was removed. N1's drain pole is taken as the
+       single pole that lags as much as the drain impedance does at the
+       crossover, so the rule holds the drain's lag there to 26.6°.
+     - ``make loop``, and tests/test_loop_bench.py, which measures the lag
+       again with G1 held by a source.
+   * - Y4
+     - At ss −30 °C, span top the crossover ran from 37.5 MHz to 77.1 MHz
+       over 30 samples, over half of N1's drain pole in 3 of them. The split
+       G1 pole estimate left out the 42.7 fF on X, which gives 105.2 MHz
+       where the estimate gave 119.1 MHz.
+     - minor
+     - The estimate now takes X, (gm3 + gm5)·Cc/(2π(Cx·Cg1 + Cc(Cx + Cg1))).
+       The rule is held on the nominal cases, and the spread under mismatch
+       is listed.
+     - ``make loop`` and ``project:weakness:loop_mismatch``.
+   * - Y5
+     - Four 0.6/1 fingers raise gm1 over one 2/1 finger most where the
+       margin is least, by 4.3 % at ff −30 °C, span top, and by 9.2 % with
+       the second library. In the first library 0.5 µm and 0.6 µm fall in
+       one width bin (0.42 µm to 0.75 µm), so the 4 % loss of 0.5 µm
+       fingers is a property of that library's bins.
+     - minor
+     - Kept, because 0.5 µm fingers leave 5.68 MHz at tt 130 °C, span
+       bottom, under the 6 MHz schematic budget. The span study sizes the
+       pair again with gm1 from both libraries.
+     - ``project:weakness:second_library``.
+

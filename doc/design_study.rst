@@ -11,11 +11,11 @@ top lies between 80.6 µA and 112.4 µA over the seven corners, the supply
 current at 3.6 V is at most 268.5 µA, the phase margin is at least 66.1° and
 the closed-loop bandwidth at least 6.04 MHz, all on the schematic.
 
-The drawn amplifier changed four things at this point, all recorded in
+The drawn amplifier changed three sizes at this point, all recorded in
 *Amplifier and loop*: P1/P2 as four 0.6/1 fingers each, N5 as two 10/1
-fingers, a 0.2 pF MIM capacitor from VBIAS to VSS and a 3.2/1 nulling device.
-The DC point, the generator and the output mirror did not change, and
-``make study`` now runs with those records.
+fingers and a 2.8/1 nulling device. The DC point, the generator and the
+output mirror did not change, and ``make study`` now runs with those
+records.
 
 Every figure in this document comes from one run of ``make study WORKERS=6``
 on the commit that adds this document, which writes its report to

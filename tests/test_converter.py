@@ -34,10 +34,9 @@ def test_top_places_every_cell_on_the_converter_nets(netlist):
     assert instance(lines, "xdriver") == ["xdriver", "VSS", "X", "G1", "driver"]
     assert instance(lines, "xnulling") == ["xnulling", "VSS", "X", "Z", design.NULLING_GATE, "nulling"]
     assert instance(lines, "xmiller") == ["xmiller", "G1", "Z", "miller"]
-    assert instance(lines, "xbypass") == ["xbypass", "VBIAS", "VSS", "bypass"]
     assert instance(lines, "xoutput") == ["xoutput", "VDD", "G1", "D1", "G2", "IOUT", "output_mirror"]
     assert instance(lines, "xcore") == ["xcore", "VSS", "VIN", "VBIAS", "D1", "G2", "core"]
-    assert len(lines) == 9
+    assert len(lines) == 8
 
 
 def test_n2_gate_at_vin_and_p2_gate_on_n1_drain(netlist):
@@ -76,13 +75,12 @@ def test_n1_and_n2_and_the_mirror_pairs_are_equal(netlist):
     assert design.DRIVER_FINGERS * design.DRIVER_UNIT.w == 20.0
 
 
-def test_capacitors_are_kit_mims_of_the_record_plates(netlist):
-    for name, plate, nets in (("miller", design.MILLER_PLATE, ["G1", "Z"]),
-                              ("bypass", design.BYPASS_PLATE, ["VBIAS", "VSS"])):
-        ports, (line,) = netlist[name]
-        assert ports == nets
-        assert line.split()[:4] == ["x1", nets[0], nets[1], "sky130_fd_pr__cap_mim_m3_1"]
-        assert line.split()[4:] == [f"w={plate[0]:g}", f"l={plate[1]:g}"]
+def test_miller_capacitor_is_one_kit_mim_of_the_record_plate(netlist):
+    ports, (line,) = netlist["miller"]
+    assert ports == ["G1", "Z"]
+    assert line.split()[:4] == ["x1", "G1", "Z", "sky130_fd_pr__cap_mim_m3_1"]
+    assert line.split()[4:] == [f"w={design.MILLER_PLATE[0]:g}", f"l={design.MILLER_PLATE[1]:g}"]
+    assert sum(line.count("sky130_fd_pr__cap_mim_m3_1") for _, lines in netlist.values() for line in lines) == 1
 
 
 def test_every_element_is_a_subcircuit_instance_without_m(netlist):

@@ -253,7 +253,7 @@ def test_rendered_bench_holds_kit_devices_only():
         bench = [line for line in netlist.splitlines() if line[:1].lower() in ("m", "r", "c", "e", "g", "f", "h", "l")]
         # the one bench element beside the sources grounds G1 for the last ac run alone
         assert bench == (["chold xdut.g1 0 1e-30"] if form == "open" else [])
-        assert netlist.count(" sky130_fd_pr__cap_mim_m3_1 ") == 2
+        assert netlist.count(" sky130_fd_pr__cap_mim_m3_1 ") == 1
         assert ("vinject sense v1" in netlist) == (form == "open")
 
 
@@ -316,6 +316,10 @@ def test_least_and_greatest_in_both_orders(order):
     assert loop.least(rows, "crossover_hz")["corner"] == "tt"
 
 
+def test_drain_without_lag_is_no_miss():
+    assert loop.misses([case("ff_cold", 60e6, v1_pole=math.inf)]) == []
+
+
 def test_garbled_cases_cannot_be_judged():
     with pytest.raises(loop.LoopError):
         loop.misses([])
@@ -325,5 +329,46 @@ def test_garbled_cases_cannot_be_judged():
         loop.misses([row])
     with pytest.raises(measure.MeasureError):
         loop.misses([case("tt", 10e6, g1_pole=math.nan)])
+    with pytest.raises(loop.LoopError, match="g1_pole = -1"):
+        loop.misses([case("tt", 10e6, g1_pole=-1e6)])
     with pytest.raises(measure.MeasureError):
         loop.misses([case("tt", 10e6, margin="high")])
+
+
+# N1's drain
+
+@pytest.mark.parametrize("ratio", [0.2, 0.5, 2.0])
+def test_phase_of_a_single_pole(ratio):
+    pole = 1e6
+    frequency = np.logspace(3, 9, 301)
+    response = 1 / (1 + 1j * frequency / pole)
+    assert measure.phase_at(frequency, response, ratio * pole) == pytest.approx(-math.degrees(math.atan(ratio)),
+                                                                                abs=0.05)
+    assert loop.drain_pole(ratio * pole, math.degrees(math.atan(ratio))) == pytest.approx(pole)
+
+
+def test_phase_is_unwrapped_past_minus_180():
+    frequency = np.logspace(3, 9, 601)
+    response = 1 / (1 + 1j * frequency / 1e5) ** 3
+    assert measure.phase_at(frequency, response, 1e9) == pytest.approx(-270, abs=0.1)
+
+
+def test_phase_outside_the_sweep_fails():
+    frequency = np.logspace(3, 6, 31)
+    response = 1 / (1 + 1j * frequency / 1e5)
+    with pytest.raises(measure.MeasureError, match="outside the sweep"):
+        measure.phase_at(frequency, response, 1.001e6)
+    with pytest.raises(measure.MeasureError, match="outside the sweep"):
+        measure.phase_at(frequency, response, 999.0)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_at(frequency, response, math.nan)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_at(frequency[:-1], response, 1e4)
+
+
+def test_drain_pole_without_lag_and_past_one_pole():
+    assert loop.drain_pole(40e6, 0.0) == math.inf
+    assert loop.drain_pole(40e6, -3.0) == math.inf
+    assert loop.drain_pole(40e6, 26.565) == pytest.approx(80e6, rel=1e-4)
+    with pytest.raises(loop.LoopError, match="more than one pole"):
+        loop.drain_pole(40e6, 90.0)

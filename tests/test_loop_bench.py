@@ -1,10 +1,11 @@
+import math
 import re
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from bayline import spice
+from bayline import measure, spice
 from blocks.vi_converter import converter, design, loop
 
 FIXTURES = Path(__file__).parent / "fixtures"
@@ -51,6 +52,15 @@ def test_crossover_against_formula(bench):
     # lie well above the crossover at this point; the two were 6 % apart
     row, _, _ = bench
     assert row["crossover_hz"] == pytest.approx(loop.formula_crossover(row), rel=0.15)
+
+
+def test_split_g1_pole_against_a_hand_calculation(bench):
+    # the two-pole split of a Miller stage, with P3's diode beside N5 on G1
+    row, _, _ = bench
+    cc, cg1, cx = row["miller"], row["cg1"], row["cx"]
+    hand = (row["gm3"] + row["gm5"]) * cc / (2 * math.pi * (cx * cg1 + cc * (cx + cg1)))
+    assert row["g1_pole"] == pytest.approx(hand, rel=1e-4)
+    assert cg1 > 10 * cx > 0
 
 
 def test_loop_model_fixture_matches_this_point(bench):
@@ -128,7 +138,7 @@ def fastest(tmp_path_factory):
     return loop.simulate(design.SPAN, out, workers=2, corners=corners, labels=["top"])[0], corners[0]
 
 
-def test_n1_drain_pole_against_a_bench_of_its_own(fastest, tmp_path):
+def test_n1_drain_lag_against_a_bench_of_its_own(fastest, tmp_path):
     # the loop bench grounds G1 for ac alone inside its own deck; here the operating point
     # of the closed loop is taken first and G1 is held by a source at that voltage, so that
     # the two agree only if the bench's ac ground and injection are what they claim
@@ -149,12 +159,17 @@ xdut vdd 0 vin ibias iout vi_converter
     deck = head + f"""vhold xdut.g1 0 {held:.9g}
 iprobe 0 xdut.d1 dc 0 ac 1
 .control
+set wr_singlescale
+set wr_vecnames
 ac dec 50 10 1e10
-let impedance = abs(v(xdut.d1))
-let corner_impedance = impedance[0] / sqrt(2)
-meas ac pole when impedance=$&corner_impedance
+let z_real = real(v(xdut.d1))
+let z_imag = imag(v(xdut.d1))
+wrdata impedance.data z_real z_imag
 .endc
 .end
 """
-    pole = spice.run(deck, tmp_path / "ac", ["pole"])["pole"]
-    assert row["v1_pole"] == pytest.approx(pole, rel=0.02)
+    spice.run(deck, tmp_path / "ac", [])
+    frequency, impedance = loop.read_data(tmp_path / "ac" / "impedance.data", ["z_real", "z_imag"])
+    lag = -measure.phase_at(frequency, impedance, row["crossover_hz"])
+    assert row["v1_lag_deg"] == pytest.approx(lag, abs=0.05)
+    assert row["v1_pole"] == pytest.approx(loop.drain_pole(row["crossover_hz"], lag), rel=0.02)

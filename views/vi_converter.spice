@@ -66,18 +66,14 @@ xdummy1 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1
 .ends driver
 
 .subckt nulling VSS X Z VBIAS
-xdummy0 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3.2 l=1
-xnulling_0 Z VBIAS X VSS sky130_fd_pr__nfet_g5v0d10v5 w=3.2 l=1
-xdummy1 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3.2 l=1
+xdummy0 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.8 l=1
+xnulling_0 Z VBIAS X VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.8 l=1
+xdummy1 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.8 l=1
 .ends nulling
 
 .subckt miller G1 Z
 x1 G1 Z sky130_fd_pr__cap_mim_m3_1 w=19.1 l=19.1
 .ends miller
-
-.subckt bypass VBIAS VSS
-x1 VBIAS VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=5
-.ends bypass
 
 * mirror P3:P4:P5 = 1:4:4 fingers
 * mirror P6:P7 = 2:2 fingers
@@ -115,7 +111,6 @@ xload VSS M X load_mirror
 xdriver VSS X G1 driver
 xnulling VSS X Z VBIAS nulling
 xmiller G1 Z miller
-xbypass VBIAS VSS bypass
 xoutput VDD G1 D1 G2 IOUT output_mirror
 xcore VSS VIN VBIAS D1 G2 core
 .ends vi_converter

@@ -27,7 +27,7 @@ WORKERS = os.cpu_count() or 1
 
 def cells():
     return [design.output_mirror(), design.core_array(), generator.GeneratorCell(), design.input_pair(),
-            design.load_mirror(), design.driver(), design.nulling_device(), design.miller(), design.bypass()]
+            design.load_mirror(), design.driver(), design.nulling_device(), design.miller()]
 
 
 def bench_environment():
@@ -158,20 +158,17 @@ def miller_rows(out):
 
 
 def pair_rows(out):
-    """Input offset of P1/P2 over 30 mismatch samples at the typical corner, where the
-    kit's threshold mismatch sets nearly all of it."""
-    mirror = design.bias_mirror()
-    tail = design.IBIAS * mirror.ratio("P9")
-    rows = []
-    for corner in [design.corner_named("tt")]:
-        samples = design.input_pair().characterise(
-            out / "characterisation" / "input_pair" / corner["name"], corner=corner["process"], temp=corner["temp"],
-            vdd=corner["vdd"], tail_current=tail, common_mode=design.span_points(design.SPAN)["middle"],
-            samples=design.PAIR_SAMPLES, seed=1, workers=WORKERS)
-        found = measure.spread([sample["offset_v"] for sample in samples])
-        rows.append([corner["name"], str(design.PAIR_SAMPLES), f"{found['mean'] * 1e3:.3f}",
-                     f"{found['sigma'] * 1e3:.3f}", f"{found['low'] * 1e3:.3f}", f"{found['high'] * 1e3:.3f}"])
-    return rows
+    """Input offset of P1/P2 over mismatch samples at the typical corner, where the kit's
+    threshold mismatch sets nearly all of it."""
+    corner = design.corner_named("tt")
+    tail = design.IBIAS * design.bias_mirror().ratio("P9")
+    samples = design.input_pair().characterise(
+        out / "characterisation" / "input_pair" / corner["name"], corner=corner["process"], temp=corner["temp"],
+        vdd=corner["vdd"], tail_current=tail, common_mode=design.span_points(design.SPAN)["middle"],
+        samples=design.PAIR_SAMPLES, seed=1, workers=WORKERS)
+    found = measure.spread([sample["offset_v"] for sample in samples])
+    return [[corner["name"], str(design.PAIR_SAMPLES), f"{found['mean'] * 1e3:.3f}", f"{found['sigma'] * 1e3:.3f}",
+             f"{found['low'] * 1e3:.3f}", f"{found['high'] * 1e3:.3f}"]]
 
 
 def characterisation(out):

@@ -39,7 +39,6 @@ def instances(broken=False, held=False, corner=None):
             Instance("driver", design.driver()),
             Instance("nulling", design.nulling_device()),
             Instance("miller", design.miller(corner)),
-            Instance("bypass", design.bypass(corner)),
             Instance("output", design.output_mirror()),
             Instance("core", design.core_array())]
 

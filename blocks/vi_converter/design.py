@@ -42,19 +42,13 @@ GENERATOR_UNIT = Device("nfet_g5v0d10v5", w=0.9, l=20.0)
 DRIVER_UNIT = Device("nfet_g5v0d10v5", w=10.0, l=1.0)
 DRIVER_FINGERS = 2
 # the nulling device's gate is at VBIAS, which rises with temperature, so its resistance
-# moves far less over the corners than with the gate at VDD. With VBIAS bypassed, 3/1 put
-# the crossover at ss -30 C, span top at 0.49 of the split G1 pole, and 3.5/1 left 58 deg
-# at ff -30 C, span top
-NULLING_UNIT = Device("nfet_g5v0d10v5", w=3.2, l=1.0)
+# moves far less over the corners than with the gate at VDD. With the wider pair, 3/1 left
+# 58.3 deg at ff -30 C, span top once every finger had 0.5 um of diffusion, and 2.8/1 60.8 deg
+NULLING_UNIT = Device("nfet_g5v0d10v5", w=2.8, l=1.0)
 NULLING_GATE = "VBIAS"
 
 # kit MIM capacitor, about 0.74 pF
 MILLER_PLATE = (19.1, 19.1)
-
-# about 0.2 pF from VBIAS to VSS, low enough to lie over the generator's rows. Without it
-# N1's gate-drain capacitance and the nulling device's gate see a VBIAS node of about
-# 100 kohm, which put N1's drain pole near the crossover at the -30 C span tops
-BYPASS_PLATE = (20.0, 5.0)
 
 # the MIM capacitor at the kit's low and high cap corners against its typical value,
 # measured at 0.3 V with the ll and hh sections of the kit's library. The schematic
@@ -67,14 +61,13 @@ MIM_SECTION = {"typical": "tt", "low": "ll", "high": "hh"}
 MILLER_COLUMNS = ["corner", "point", "section", "g1_x_v", "c_pf", "c_bench_pf"]
 
 
-def miller_plate(corner, plate=None):
-    """W and L (um) of a typical-model plate with the capacitance that the plate (the
-    Miller capacitor's by default) has at a corner record."""
+def miller_plate(corner):
+    """W and L (um) of a typical-model plate with the Miller capacitance of a corner record."""
     try:
         factor = MIM_CORNER[corner.get("cap", "typical")]
     except KeyError:
         raise ValueError(f"unknown cap setting {corner.get('cap')!r} at {corner.get('name')}") from None
-    width, length = plate or MILLER_PLATE
+    width, length = MILLER_PLATE
     return round(width * factor ** 0.5, 2), round(length * factor ** 0.5, 2)
 
 
@@ -297,12 +290,6 @@ def miller(corner=None):
     that corner's capacitance with the typical model."""
     width, length = MILLER_PLATE if corner is None else miller_plate(corner)
     return Capacitor("miller", width, length, top="G1", bottom="Z")
-
-
-def bypass(corner=None):
-    """The VBIAS bypass capacitor, bottom plate on VSS."""
-    width, length = BYPASS_PLATE if corner is None else miller_plate(corner, BYPASS_PLATE)
-    return Capacitor("bypass", width, length, top="VBIAS", bottom="VSS")
 
 
 def bias_mirror():

@@ -13,7 +13,7 @@ STUDY = Path(__file__).parent / "templates" / "study"
 
 FORMS = ("open", "closed", "op")
 OPEN_FIGURES = ["gm1", "gm3", "gm4", "gm5", "gn1", "nulling_ohm", "miller", "i1", "vin_v", "vbias_v", "idd", "g2_v",
-                "g1_x_v", "cg1", "g1_pole", "cm", "mirror_pole"]
+                "g1_x_v", "cg1", "cx", "g1_pole", "cm", "mirror_pole"]
 CLOSED_FIGURES = ["iout"]
 OP_FIGURES = ["iout", "idd", "vbias_v", "g1_x_v"]
 DATA = {"open": ("loop_gain.data", "t_real", "t_imag"), "closed": ("transfer.data", "h_real", "h_imag"),
@@ -99,13 +99,25 @@ def simulate(span, out, workers=MOST_WORKERS, corners=None, labels=None, vbias=N
         frequency, gain = read_data(folder(out, corner, label, "open") / DATA["open"][0], DATA["open"][1:])
         crossover, margin = measure.crossover(frequency, gain)
         frequency, impedance = read_data(folder(out, corner, label, "open") / DATA["drain"][0], DATA["drain"][1:])
-        v1_pole = measure.f3db(frequency, impedance)
+        # the impedance is real at DC, and the 1 F hold is not yet a full ground at 10 Hz
+        v1_lag = -measure.phase_at(frequency, impedance, crossover)
         frequency, transfer = read_data(folder(out, corner, label, "closed") / DATA["closed"][0],
                                         DATA["closed"][1:])
         rows.append({"corner": corner["name"], "point": label, "vin": vin, "crossover_hz": crossover,
-                     "margin_deg": margin, "v1_pole": v1_pole, "f3db_hz": measure.f3db(frequency, transfer),
+                     "margin_deg": margin, "v1_lag_deg": v1_lag, "v1_pole": drain_pole(crossover, v1_lag),
+                     "f3db_hz": measure.f3db(frequency, transfer),
                      "peaking_db": measure.peaking_db(frequency, transfer), "iout": closed["iout"], **figures})
     return rows
+
+
+def drain_pole(crossover, lag):
+    """The single pole (Hz) that lags by as much as N1's drain impedance does at the
+    crossover, infinite where the drain does not lag there."""
+    if lag <= 0:
+        return math.inf
+    if lag >= 90:
+        raise LoopError(f"N1's drain lags by {lag:.1f} deg at the crossover, more than one pole can")
+    return crossover / math.tan(math.radians(lag))
 
 
 def pick(rows, key, choose):
@@ -137,8 +149,14 @@ def misses(rows, margin=MARGIN_DEG, share=POLE_SHARE):
     for key, name in (("g1_pole", "split G1 pole"), ("v1_pole", "N1 drain pole")):
         if key not in fastest:
             raise LoopError(f"case {fastest['corner']} {fastest['point']} lacks {key}")
-        ratio = fastest["crossover_hz"] / measure.finite(fastest[key], key)
-        if not 0 < ratio <= share:
+        pole = fastest[key]
+        # a drain that does not lag at the crossover has its pole at infinity
+        if pole != math.inf:
+            pole = measure.finite(pole, key)
+        if not pole > 0:
+            raise LoopError(f"case {fastest['corner']} {fastest['point']} has {key} = {pole}")
+        ratio = fastest["crossover_hz"] / pole
+        if ratio > share:
             found.append(f"{fastest['corner']} {fastest['point']}: crossover at {ratio:.3f} of the {name},"
                          f" over {share:g}")
     return found

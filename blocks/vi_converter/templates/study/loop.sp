@@ -45,14 +45,15 @@ let vbias_v = v({{ vbias_node }})
 let idd = -i(vdd)
 let g2_v = v(xdut.g2)
 let g1_x_v = v(xdut.g1) - v(xdut.x)
-* the G1 pole with N5 as a diode across the Miller capacitor, from the gate and drain
-* capacitance on G1
+* the G1 pole split by the Miller capacitor, from the gate and drain capacitance on G1
+* and on X
 let cg1 = {{ total("P3", "cgg") }} + {{ total("P4", "cgg") }} + {{ total("P5", "cgg") }} + {{ total("P3", "cdd") }} + {{ total("N5", "cdd") }}
-let g1_pole = (gm3 + gm5) / (2 * pi * cg1)
+let cx = {{ total("N5", "cgg") }} + {{ total("N4", "cdd") }} + {{ total("P2", "cdd") }}
+let g1_pole = (gm3 + gm5) * miller / (2 * pi * (cx * cg1 + miller * (cx + cg1)))
 * the pole of the N3/N4 mirror at the diode's drain
 let cm = {{ total("N3", "cgg") }} + {{ total("N4", "cgg") }} + {{ total("N3", "cdd") }} + {{ total("P1", "cdd") }}
 let mirror_pole = ({{ total("N3", "gm") }}) / (2 * pi * cm)
-print gm1 gm3 gm4 gm5 gn1 nulling_ohm miller i1 vin_v vbias_v idd g2_v g1_x_v cg1 g1_pole cm mirror_pole
+print gm1 gm3 gm4 gm5 gn1 nulling_ohm miller i1 vin_v vbias_v idd g2_v g1_x_v cg1 cx g1_pole cm mirror_pole
 
 {{ inject.loop_gain("v1", "sense", "loop_gain.data", points, start, stop) -}}
 
