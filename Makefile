@@ -33,7 +33,7 @@ wire-rc:
 	signoff extract $(CONFIG) output_mirror
 	$(PYTHON) -m blocks.vi_converter.wire_rc
 
-WORKERS ?= 4
+WORKERS ?= $(shell nproc)
 
 # loop gain and closed-loop bandwidth on the converter's schematic at the seven corners and
 # three span points, the design's span unless SPAN is given

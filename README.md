@@ -27,7 +27,8 @@ schematic studies run outside `make test`:
     make study WORKERS=8         # the operating-point study of doc/design_study.rst, about 10 minutes
     make core                    # Ires and G of equation (5) against the simulated core at seven corners
 
-`WORKERS=N` sets how many ngspice runs go at once, each on one thread.
+`WORKERS=N` sets how many ngspice runs go at once, each on one thread, and
+is the machine's core count unless given.
 
 `make rings` runs the guard-ring rule alone on the GDS files in build/gds, which
 `make layouts` writes. Every built cell must be listed with its body nets in
