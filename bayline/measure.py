@@ -125,6 +125,24 @@ def crossover(frequency, gain):
     return log_interpolate(frequency, index, fraction), float(margin)
 
 
+def gain_margin(frequency, gain):
+    """Frequency (Hz) where the phase of a loop gain T, unwrapped from the first point,
+    first reaches -180 degrees, and the gain margin there (dB). Both are infinite where
+    the phase never gets there inside the sweep."""
+    frequency, gain = checked_response(frequency, gain)
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    if abs(phase[0]) >= 90:
+        raise MeasureError(f"loop gain starts at {phase[0]:.1f} deg, so the feedback is not negative there")
+    reached = np.nonzero(phase <= -180)[0]
+    if len(reached) == 0:
+        return math.inf, math.inf
+    index = reached[0] - 1
+    fraction = (phase[index] + 180) / (phase[index] - phase[index + 1])
+    level = np.log(np.abs(gain))
+    at = level[index] + fraction * (level[index + 1] - level[index])
+    return log_interpolate(frequency, index, fraction), float(-20 * at / math.log(10))
+
+
 def phase_at(frequency, response, at):
     """Phase (degrees) of a response at a frequency inside the sweep, unwrapped from the
     first point and interpolated in log frequency."""

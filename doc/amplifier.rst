@@ -170,6 +170,9 @@ N1's drain pole.
      - How it is taken
    * - crossover, phase margin
      - last fall of the return ratio through 1 (``bayline.measure.crossover``)
+   * - gain margin
+     - 1/\|T\| where the phase of T first reaches −180°
+       (``bayline.measure.gain_margin``)
    * - closed-loop bandwidth
      - first fall of Iout/VIN 3 dB under its value at 10 Hz
    * - split G1 pole
@@ -200,6 +203,7 @@ through VBIAS makes the node lag as a pole at about 90 MHz would, about
      - Point
      - Crossover (MHz)
      - Margin
+     - Gain margin (dB)
      - −3 dB (MHz)
      - fc / G1 pole
      - fc / D1 pole
@@ -207,6 +211,7 @@ through VBIAS makes the node lag as a pole at about 90 MHz would, about
      - bottom
      - 8.31
      - 77.6°
+     - 24.6
      - 12.78
      - 0.095
      - 0.125
@@ -214,6 +219,7 @@ through VBIAS makes the node lag as a pole at about 90 MHz would, about
      - middle
      - 10.95
      - 74.0°
+     - 22.0
      - 18.48
      - 0.123
      - 0.170
@@ -221,6 +227,7 @@ through VBIAS makes the node lag as a pole at about 90 MHz would, about
      - top
      - 14.81
      - 69.3°
+     - 19.0
      - 25.75
      - 0.164
      - 0.222
@@ -228,6 +235,7 @@ through VBIAS makes the node lag as a pole at about 90 MHz would, about
      - bottom
      - 17.25
      - 85.2°
+     - 13.7
      - 19.65
      - 0.161
      - 0.241
@@ -235,6 +243,7 @@ through VBIAS makes the node lag as a pole at about 90 MHz would, about
      - middle
      - 26.16
      - 84.0°
+     - 10.5
      - 26.66
      - 0.241
      - 0.318
@@ -242,6 +251,7 @@ through VBIAS makes the node lag as a pole at about 90 MHz would, about
      - top
      - 41.19
      - 78.2°
+     - 7.7
      - 31.97
      - 0.377
      - 0.437
@@ -249,6 +259,7 @@ through VBIAS makes the node lag as a pole at about 90 MHz would, about
      - bottom
      - 4.37
      - 80.4°
+     - 23.4
      - 6.16
      - 0.071
      - 0.043
@@ -256,6 +267,7 @@ through VBIAS makes the node lag as a pole at about 90 MHz would, about
      - middle
      - 5.16
      - 78.8°
+     - 22.4
      - 7.91
      - 0.081
      - 0.056
@@ -263,6 +275,7 @@ through VBIAS makes the node lag as a pole at about 90 MHz would, about
      - top
      - 6.17
      - 76.7°
+     - 21.1
      - 10.37
      - 0.095
      - 0.073
@@ -270,6 +283,7 @@ through VBIAS makes the node lag as a pole at about 90 MHz would, about
      - bottom
      - 15.34
      - 93.8°
+     - 12.0
      - 15.27
      - 0.146
      - 0.221
@@ -277,6 +291,7 @@ through VBIAS makes the node lag as a pole at about 90 MHz would, about
      - middle
      - 24.89
      - 94.9°
+     - 8.8
      - 21.88
      - 0.235
      - 0.299
@@ -284,6 +299,7 @@ through VBIAS makes the node lag as a pole at about 90 MHz would, about
      - top
      - 46.80
      - 85.6°
+     - 6.0
      - 27.14
      - 0.439
      - 0.447
@@ -291,6 +307,7 @@ through VBIAS makes the node lag as a pole at about 90 MHz would, about
      - bottom
      - 4.48
      - 80.5°
+     - 23.2
      - 6.40
      - 0.081
      - 0.033
@@ -298,6 +315,7 @@ through VBIAS makes the node lag as a pole at about 90 MHz would, about
      - middle
      - 5.49
      - 78.6°
+     - 21.9
      - 8.67
      - 0.097
      - 0.045
@@ -305,6 +323,7 @@ through VBIAS makes the node lag as a pole at about 90 MHz would, about
      - top
      - 6.88
      - 75.8°
+     - 20.1
      - 11.98
      - 0.118
      - 0.062
@@ -312,6 +331,7 @@ through VBIAS makes the node lag as a pole at about 90 MHz would, about
      - bottom
      - 19.98
      - 77.9°
+     - 14.9
      - 24.95
      - 0.183
      - 0.262
@@ -319,6 +339,7 @@ through VBIAS makes the node lag as a pole at about 90 MHz would, about
      - middle
      - 29.35
      - 74.2°
+     - 11.6
      - 32.53
      - 0.266
      - 0.341
@@ -326,6 +347,7 @@ through VBIAS makes the node lag as a pole at about 90 MHz would, about
      - top
      - 42.78
      - 67.0°
+     - 8.8
      - 37.84
      - 0.385
      - 0.461
@@ -333,6 +355,7 @@ through VBIAS makes the node lag as a pole at about 90 MHz would, about
      - bottom
      - 4.99
      - 78.5°
+     - 22.5
      - 7.42
      - 0.078
      - 0.066
@@ -340,6 +363,7 @@ through VBIAS makes the node lag as a pole at about 90 MHz would, about
      - middle
      - 5.86
      - 76.6°
+     - 21.5
      - 9.44
      - 0.089
      - 0.084
@@ -347,11 +371,13 @@ through VBIAS makes the node lag as a pole at about 90 MHz would, about
      - top
      - 6.96
      - 74.2°
+     - 20.2
      - 12.15
      - 0.103
      - 0.105
 
-The least phase margin is 67.0° at ff −30 °C, span top. The crossover runs
+The least phase margin is 67.0° at ff −30 °C, span top, and the least gain
+margin 6.0 dB at ss −30 °C, span top. The crossover runs
 from 4.37 MHz (tt 130 °C, bottom) to 46.80 MHz (ss −30 °C, top), and at that
 fastest case it lies at 0.439 of the split G1 pole (106.5 MHz) and 0.447 of
 N1's drain pole (104.7 MHz, a lag of 24.1°). The greatest share of N1's drain
@@ -374,32 +400,48 @@ step, once on the commit that adds this document.
    * - Case
      - Least margin
      - Mean − 3σ
+     - Least gain margin (dB)
      - Crossover (MHz)
      - Greatest fc / G1 pole
      - Greatest fc / D1 pole
    * - ss −30 °C, top
      - 56.2°
      - 60.7°
+     - 3.6
      - 35.3 to 83.6
      - 0.793
      - 0.658
    * - ff −30 °C, top
      - 64.7°
      - 63.2°
+     - 6.9
      - 36.9 to 52.8
      - 0.480
      - 0.528
 
-Every sample keeps 55°, and ff −30 °C, span top keeps 63.2° at mean − 3σ.
-At ss −30 °C, span top the crossover moves by more than a factor of two and
-passes half of both poles in some samples. There the loop gain above the
+Every one of these samples keeps 55°, and ff −30 °C, span top keeps 63.2°
+at mean − 3σ. At ss −30 °C, span top the crossover moves by more than a
+factor of two, passes half of both poles in some samples, and the gain
+margin falls to 3.6 dB. A second review ran 330 samples there (seeds 1000
+to 1329), and the loop bench gave the same figures for its two worst: seed
+1176 has 51.8° at an 89.3 MHz crossover and 3.3 dB of gain margin, under
+the 55° of the plan, and seed 1068 has 60.3° and 3.8 dB. In both, VBIAS is
+about 20 mV low and the nulling device's threshold high, so its resistance
+is 11.9 kΩ instead of 10.0 kΩ. There the loop gain above the
 nulling zero, gm1·Rz·gm5/(gm3 + gm5)·gm4/gN1, is about 2, and it is 1.5 at
 ff −30 °C, so the loop gain stays near 0 dB over a wide band and a small
 change of gain moves the crossover far along it. The half-pole rule is held
 on the nominal cases, and the spread is listed as
-``project:weakness:loop_mismatch``. A gm1 that holds over temperature, or a
-smaller Rz with a larger Miller capacitor, are the levers, and the span
-study sizes the first stage and the compensation again.
+``project:weakness:loop_mismatch``, with seed 1176 as a listed miss, and the
+gain margin, which no limit of the plan holds, as
+``project:weakness:gain_margin``. The reviewer's decks with a kit poly
+resistor (res_high_po, 0.69/15, 7.6 kΩ at tt) in place of the nulling device
+and an 18.6 µm Miller plate kept 64.0° and 9.5 dB over the 21 cases and
+78.6° and 8.6 dB over the 330 samples. The library has no resistor
+primitive, so that change was not made here. A gm1 that holds over
+temperature, or a smaller Rz with a larger Miller capacitor, are the other
+levers, and the span study sizes the first stage and the compensation
+again.
 
 Diffusion and the second library
 --------------------------------

@@ -272,8 +272,8 @@ value.
 ``make loop`` runs the open and closed forms at the seven corners and at the
 bottom, middle and top of the design's span (``SPAN="BOTTOM TOP"`` sets
 another), each case in its own run folder (build/loop/<corner>/<point>/<form>).
-It prints a line for each case, then the least phase margin, the least
-closed-loop bandwidth and the least and greatest crossover, and exits 1
+It prints a line for each case, then the least phase and gain margins, the
+least closed-loop bandwidth and the least and greatest crossover, and exits 1
 unless every case holds 55° and the fastest case crosses over at no more
 than half of the split G1 pole and of N1's drain pole. ``make test`` runs it.
 The op form is run by the operating-point study, with the kit's mismatch

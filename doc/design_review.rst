@@ -637,3 +637,70 @@ device.
        pair again with gm1 from both libraries.
      - ``project:weakness:second_library``.
 
+Second review of the drawn amplifier
+------------------------------------
+
+The amplifier after Y1 to Y5 (P1/P2 as four 0.6/1 fingers each, N5 as two
+10/1 fingers, a 2.8/1 nulling device and no capacitor on VBIAS) was worked
+through by one more reviewer with no part in it, given the plan and the
+change with the converter's rendered schematic. The reviewer broke the loop
+by Tian's method at N1's drain and again at X, and its figures matched the
+loop bench's within 0.1° and 0.02 MHz on the nominal cases, with 0.5 µm of
+diffusion and with the second library. Start-up from a 10 µs ramp at all
+seven corners and three span points, the search for a second crossover over
+474 loop runs and the DC point found no fault. The nulling zero lies in the
+left half-plane at −30 °C and 27 °C, and at 130 °C in the right half-plane
+271 MHz to 1.3 GHz away, where the crossover is 4.4 MHz to 7.0 MHz and the
+gain margin at least 20.1 dB.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Z1
+     - Of 330 mismatch samples at ss −30 °C, span top (seeds 1000 to 1329),
+       seed 1176 gave 51.8° at an 89.3 MHz crossover with 3.3 dB of gain
+       margin, under 55°. VBIAS was 18.5 mV low and the nulling device's
+       threshold 12 mV high, so with 0.21 V of overdrive its resistance rose
+       from 10.0 kΩ to 11.9 kΩ, and the loop gain above the nulling zero
+       from 1.96 to 2.54.
+     - serious
+     - The loop bench gave the same figures for that seed. A kit poly
+       resistor in place of the nulling device kept 78.6° and 8.6 dB over
+       the 330 samples in the reviewer's decks, but the library has no
+       resistor primitive, so it was not made here.
+     - Listed as a miss in ``project:weakness:loop_mismatch``.
+   * - Z2
+     - No criterion held the gain margin. It is 6.0 dB at ss −30 °C, span
+       top, and seed 1068 there passed on 60.3° with 3.8 dB and 6.5 dB of
+       closed-loop peaking at 135 MHz.
+     - serious
+     - ``make loop`` reports the gain margin of every case. No limit of the
+       plan holds it, so the low figures are listed.
+     - ``make loop``, tests/test_loop.py (three equal poles), and
+       ``project:weakness:gain_margin``.
+   * - Z3
+     - The crossover's share of N1's drain pole is greatest at ff −30 °C,
+       span top (0.461), not at the fastest case (0.447), and with 0.5 µm of
+       diffusion it is 0.57 to 0.60 at the three −30 °C span tops. The two
+       poles and the zero account for margins 14° to 17° above the measured
+       ones.
+     - minor
+     - The rule is held at the fastest case, as the issue asks, and
+       ``make loop`` prints both shares for every case. The measured margins
+       remain the criterion.
+     - ``make loop`` and ``project:weakness:second_library``.
+   * - Z4
+     - With the second library the margin is 54.7° at ff −30 °C, span top,
+       and the two libraries put the fastest cold crossover at 46.8 MHz and
+       26.7 MHz.
+     - minor
+     - Already listed. A tail current that falls at −30 °C, emulated with
+       an ideal sink of 0.6 µA, gave 62.9° there.
+     - ``project:weakness:second_library``.
+

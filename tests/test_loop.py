@@ -372,3 +372,41 @@ def test_drain_pole_without_lag_and_past_one_pole():
     assert loop.drain_pole(40e6, 26.565) == pytest.approx(80e6, rel=1e-4)
     with pytest.raises(loop.LoopError, match="more than one pole"):
         loop.drain_pole(40e6, 90.0)
+
+
+# gain margin
+
+@pytest.mark.parametrize("gain, margin", [(4.0, 20 * math.log10(2.0)), (8.2, 20 * math.log10(8 / 8.2))])
+def test_gain_margin_of_three_equal_poles(gain, margin):
+    # the phase of three equal poles reaches -180 deg at sqrt(3) times the pole, where
+    # the gain has fallen by 8
+    pole = 1e6
+    frequency = np.logspace(2, 9, 701)
+    loop_gain = gain / (1 + 1j * frequency / pole) ** 3
+    at, found = measure.gain_margin(frequency, loop_gain)
+    assert at == pytest.approx(math.sqrt(3) * pole, rel=1e-3)
+    assert found == pytest.approx(margin, abs=0.01)
+
+
+def test_gain_margin_of_a_loop_that_never_reaches_minus_180():
+    frequency = np.logspace(1, 10, 451)
+    assert measure.gain_margin(frequency, two_pole(frequency, 1000.0, 1e3, 1e7)) == (math.inf, math.inf)
+
+
+def test_gain_margin_of_garbled_or_positive_feedback_fails():
+    frequency = np.logspace(1, 8, 351)
+    with pytest.raises(measure.MeasureError, match="not negative"):
+        measure.gain_margin(frequency, -two_pole(frequency, 1000.0, 1e3, 1e7))
+    with pytest.raises(measure.MeasureError):
+        measure.gain_margin(frequency[:-1], two_pole(frequency, 1000.0, 1e3, 1e7))
+    with pytest.raises(measure.MeasureError):
+        measure.gain_margin([1e3, math.nan, 1e5], [2.0, 0.5, 0.1])
+
+
+def test_table_without_a_finite_gain_margin():
+    row = dict(case("tt", 10e6), gain_margin_db=math.inf, f3db_hz=12e6, peaking_db=0.0, iout=1e-4,
+               gm1=1e-5, gn1=2e-5, mirror_pole=5e8)
+    text = loop.table([row])
+    assert "the loop phase reaches -180 deg in no case" in text
+    assert "least gain margin" not in loop.table([dict(row, gain_margin_db=math.inf)])
+    assert "least gain margin 12.0 dB at tt top" in loop.table([dict(row, gain_margin_db=12.0)])

@@ -98,13 +98,15 @@ def simulate(span, out, workers=MOST_WORKERS, corners=None, labels=None, vbias=N
         figures, closed = results[2 * index], results[2 * index + 1]
         frequency, gain = read_data(folder(out, corner, label, "open") / DATA["open"][0], DATA["open"][1:])
         crossover, margin = measure.crossover(frequency, gain)
+        _, gain_margin = measure.gain_margin(frequency, gain)
         frequency, impedance = read_data(folder(out, corner, label, "open") / DATA["drain"][0], DATA["drain"][1:])
         # the impedance is real at DC, and the 1 F hold is not yet a full ground at 10 Hz
         v1_lag = -measure.phase_at(frequency, impedance, crossover)
         frequency, transfer = read_data(folder(out, corner, label, "closed") / DATA["closed"][0],
                                         DATA["closed"][1:])
         rows.append({"corner": corner["name"], "point": label, "vin": vin, "crossover_hz": crossover,
-                     "margin_deg": margin, "v1_lag_deg": v1_lag, "v1_pole": drain_pole(crossover, v1_lag),
+                     "margin_deg": margin, "gain_margin_db": gain_margin, "v1_lag_deg": v1_lag,
+                     "v1_pole": drain_pole(crossover, v1_lag),
                      "f3db_hz": measure.f3db(frequency, transfer),
                      "peaking_db": measure.peaking_db(frequency, transfer), "iout": closed["iout"], **figures})
     return rows
@@ -163,15 +165,22 @@ def misses(rows, margin=MARGIN_DEG, share=POLE_SHARE):
 
 
 def table(rows):
-    lines = [f"{'corner':<8} {'point':<7} {'fc MHz':>7} {'margin':>7} {'f3db MHz':>9} {'peak dB':>8}"
+    lines = [f"{'corner':<8} {'point':<7} {'fc MHz':>7} {'margin':>7} {'GM dB':>6} {'f3db MHz':>9} {'peak dB':>8}"
              f" {'Iout uA':>8} {'gm1 uS':>7} {'gN1 uS':>7} {'fc/G1':>6} {'fc/D1':>6} {'fc/M':>6}"]
     for row in rows:
         lines.append(f"{row['corner']:<8} {row['point']:<7} {row['crossover_hz'] / 1e6:7.2f} {row['margin_deg']:7.1f}"
-                     f" {row['f3db_hz'] / 1e6:9.2f} {row['peaking_db']:8.2f} {row['iout'] * 1e6:8.1f}"
+                     f" {row['gain_margin_db']:6.1f} {row['f3db_hz'] / 1e6:9.2f} {row['peaking_db']:8.2f} {row['iout'] * 1e6:8.1f}"
                      f" {row['gm1'] * 1e6:7.2f} {row['gn1'] * 1e6:7.2f} {row['crossover_hz'] / row['g1_pole']:6.3f}"
                      f" {row['crossover_hz'] / row['v1_pole']:6.3f} {row['crossover_hz'] / row['mirror_pole']:6.3f}")
     worst = least(rows, "margin_deg")
     lines.append(f"least phase margin {worst['margin_deg']:.1f} deg at {worst['corner']} {worst['point']}")
+    # a loop whose phase never reaches -180 deg inside the sweep has no finite gain margin
+    finite = [row for row in rows if math.isfinite(row["gain_margin_db"])]
+    if finite:
+        worst = least(finite, "gain_margin_db")
+        lines.append(f"least gain margin {worst['gain_margin_db']:.1f} dB at {worst['corner']} {worst['point']}")
+    else:
+        lines.append("the loop phase reaches -180 deg in no case")
     worst = least(rows, "f3db_hz")
     lines.append(f"least closed-loop bandwidth {worst['f3db_hz'] / 1e6:.2f} MHz at {worst['corner']} {worst['point']}")
     slow, fast = least(rows, "crossover_hz"), greatest(rows, "crossover_hz")
