@@ -137,7 +137,9 @@ cases Y1 to Y3 in the design review table).
 The pair and N3/N4 are sized for gm1 and for the poles of D1 and of the
 N3/N4 mirror, not for offset. The mirror pole, gm(N3) over the gate
 capacitance of N3 and N4 and the drain capacitance of N3 and P1, lies at
-393 MHz to 617 MHz. The offset over 30 samples at tt (views/input_pair.csv,
+393 MHz to 617 MHz. tests/test_loop_bench.py holds that estimate, without
+P1, within 15 % of the pole of the diode node's impedance in an AC run
+(618 MHz against 567 MHz at ff −30 °C and 1 µA). The offset over 30 samples at tt (views/input_pair.csv,
 the pair's bench with a 2 µA tail and the gates at 1.15 V) has a mean of
 +0.94 mV and a sigma of 10.47 mV, against 10.95 mV from √2 × 12 mV·µm over
 the root of each device's 2.4 µm² of gate. The offset moves Ires and G by a

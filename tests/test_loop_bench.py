@@ -173,3 +173,35 @@ wrdata impedance.data z_real z_imag
     lag = -measure.phase_at(frequency, impedance, row["crossover_hz"])
     assert row["v1_lag_deg"] == pytest.approx(lag, abs=0.05)
     assert row["v1_pole"] == pytest.approx(loop.drain_pole(row["crossover_hz"], lag), rel=0.02)
+
+
+def test_mirror_pole_estimate_against_an_ac_run(tmp_path):
+    # N3/N4 alone at a 1 uA diode current, N4's drain held: the loop bench's estimate with
+    # P1's drain left out against the pole of the diode node's impedance
+    mirror = design.load_mirror()
+    fingers = {name: [f"@m.xdut.x{finger.name}.m{mirror.device.subcircuit}" for finger in mirror.fingers()
+                      if finger.letter != "D" and mirror.terminals[finger.letter].name == name]
+               for name in ("N3", "N4")}
+    corner = design.corner_named("ff_cold")
+    capacitance = " + ".join([f"{finger}[cgg]" for name in ("N3", "N4") for finger in fingers[name]]
+                             + [f"{finger}[cdd]" for finger in fingers["N3"]])
+    deck = f"""* N3/N4 mirror pole, two ways
+.lib {spice.model_library()} {corner['process']}
+.temp {corner['temp']}
+{mirror.spice()}
+xdut 0 m x load_mirror
+idiode 0 m dc 1u ac 1
+vx x 0 1.0
+.control
+op
+let estimate = ({" + ".join(finger + "[gm]" for finger in fingers["N3"])}) / (2 * pi * ({capacitance}))
+print estimate
+ac dec 100 1e5 1e11
+let impedance = abs(v(m))
+let corner_impedance = impedance[0] / sqrt(2)
+meas ac pole when impedance=$&corner_impedance
+.endc
+.end
+"""
+    figures = spice.run(deck, tmp_path, ["estimate", "pole"])
+    assert figures["estimate"] == pytest.approx(figures["pole"], rel=0.15)

@@ -25,8 +25,8 @@ IBIAS = 10e-6
 
 # N1 and N2 are two fingers each, 2.78/3.5 in all
 CORE_UNIT = Device("nfet_g5v0d10v5", w=1.39, l=3.5)
-# P1 and P2 are four fingers each. A 0.5 um finger loses enough of its width at the
-# edges that the pair fell 4 % under the gm1 of one 2/1 finger, so the finger is 0.6 um
+# P1 and P2 are four fingers each. The combined library bins a 0.5 um finger apart from a
+# 2 um one, and four of them gave 4 % less gm1 than one 2/1 finger, so the finger is 0.6 um
 PAIR_UNIT = Device("pfet_g5v0d10v5", w=0.6, l=1.0)
 LOAD_UNIT = Device("nfet_g5v0d10v5", w=1.0, l=1.0)
 BIAS_UNIT = Device("pfet_g5v0d10v5", w=2.0, l=4.0)
