@@ -95,39 +95,52 @@ def test_supply_current_against_the_branches(bench):
     assert row["idd"] == pytest.approx(branches, rel=0.03)
 
 
-def test_g1_pole_estimate_against_an_ac_run(tmp_path):
-    # P3 alone on G1 at the least I1: the loop bench's capacitance sum with gm5 = 0
-    # against the pole of G1's impedance in an ac sweep
-    mirror = design.output_mirror()
-    fingers = {name: [f"@m.xdut.x{finger.name}.m{mirror.device.subcircuit}" for finger in mirror.fingers()
-                      if finger.letter != "D" and mirror.terminals[finger.letter].name == name]
-               for name in ("P3", "P4", "P5")}
-    currents, drains = design.mirror_bias(design.LEAST_POINT)
-    corner = design.corner_named("ss_hot")
-    gates = " + ".join(f"{finger}[cgg]" for name in ("P3", "P4", "P5") for finger in fingers[name])
-    deck = f"""* G1 pole of the output mirror, two ways
+def finger_probes(array, names):
+    """Operating-point paths of each named device's fingers, placed as xdut."""
+    return {name: [f"@m.xdut.x{finger.name}.m{array.device.subcircuit}" for finger in array.fingers()
+                   if finger.letter != "D" and array.terminals[finger.letter].name == name]
+            for name in names}
+
+
+def pole_two_ways(run_dir, title, corner, circuit, node, gm, capacitance, start):
+    """The estimate gm / (2 pi C) from the operating point against the 3 dB fall of the
+    node's impedance, with an ac current of 1 A driven into the node by the circuit."""
+    deck = f"""* {title}, two ways
 .lib {spice.model_library()} {corner['process']}
 .temp {corner['temp']}
-{mirror.spice()}
-vdd vdd 0 {corner['vdd']}
-xdut vdd g1 d1 g2 iout output_mirror
-ip3 g1 0 dc {currents['P3']:.6g} ac 1
-ip6 g2 0 {currents['P6']:.6g}
-vd1 d1 0 {drains['P4']}
-viout iout 0 {drains['P5']}
+{circuit}
 .control
 op
-let cg1 = {gates} + {" + ".join(finger + "[cdd]" for finger in fingers["P3"])}
-let estimate = ({" + ".join(finger + "[gm]" for finger in fingers["P3"])}) / (2 * pi * cg1)
+let estimate = ({gm}) / (2 * pi * ({capacitance}))
 print estimate
-ac dec 100 1e4 1e9
-let impedance = abs(v(g1))
+ac dec 100 {start:g} {start * 1e5:g}
+let impedance = abs(v({node}))
 let corner_impedance = impedance[0] / sqrt(2)
 meas ac pole when impedance=$&corner_impedance
 .endc
 .end
 """
-    figures = spice.run(deck, tmp_path, ["estimate", "pole"])
+    return spice.run(deck, run_dir, ["estimate", "pole"])
+
+
+def test_g1_pole_estimate_against_an_ac_run(tmp_path):
+    # P3 alone on G1 at the least I1: the loop bench's capacitance sum with gm5 = 0
+    # against the pole of G1's impedance in an ac sweep
+    mirror = design.output_mirror()
+    fingers = finger_probes(mirror, ("P3", "P4", "P5"))
+    currents, drains = design.mirror_bias(design.LEAST_POINT)
+    corner = design.corner_named("ss_hot")
+    circuit = f"""{mirror.spice()}
+vdd vdd 0 {corner['vdd']}
+xdut vdd g1 d1 g2 iout output_mirror
+ip3 g1 0 dc {currents['P3']:.6g} ac 1
+ip6 g2 0 {currents['P6']:.6g}
+vd1 d1 0 {drains['P4']}
+viout iout 0 {drains['P5']}"""
+    capacitance = " + ".join([f"{finger}[cgg]" for name in ("P3", "P4", "P5") for finger in fingers[name]]
+                             + [f"{finger}[cdd]" for finger in fingers["P3"]])
+    gm = " + ".join(f"{finger}[gm]" for finger in fingers["P3"])
+    figures = pole_two_ways(tmp_path, "G1 pole of the output mirror", corner, circuit, "g1", gm, capacitance, 1e4)
     assert figures["estimate"] == pytest.approx(figures["pole"], rel=0.15)
 
 
@@ -179,29 +192,14 @@ def test_mirror_pole_estimate_against_an_ac_run(tmp_path):
     # N3/N4 alone at a 1 uA diode current, N4's drain held: the loop bench's estimate with
     # P1's drain left out against the pole of the diode node's impedance
     mirror = design.load_mirror()
-    fingers = {name: [f"@m.xdut.x{finger.name}.m{mirror.device.subcircuit}" for finger in mirror.fingers()
-                      if finger.letter != "D" and mirror.terminals[finger.letter].name == name]
-               for name in ("N3", "N4")}
+    fingers = finger_probes(mirror, ("N3", "N4"))
     corner = design.corner_named("ff_cold")
-    capacitance = " + ".join([f"{finger}[cgg]" for name in ("N3", "N4") for finger in fingers[name]]
-                             + [f"{finger}[cdd]" for finger in fingers["N3"]])
-    deck = f"""* N3/N4 mirror pole, two ways
-.lib {spice.model_library()} {corner['process']}
-.temp {corner['temp']}
-{mirror.spice()}
+    circuit = f"""{mirror.spice()}
 xdut 0 m x load_mirror
 idiode 0 m dc 1u ac 1
-vx x 0 1.0
-.control
-op
-let estimate = ({" + ".join(finger + "[gm]" for finger in fingers["N3"])}) / (2 * pi * ({capacitance}))
-print estimate
-ac dec 100 1e5 1e11
-let impedance = abs(v(m))
-let corner_impedance = impedance[0] / sqrt(2)
-meas ac pole when impedance=$&corner_impedance
-.endc
-.end
-"""
-    figures = spice.run(deck, tmp_path, ["estimate", "pole"])
+vx x 0 1.0"""
+    capacitance = " + ".join([f"{finger}[cgg]" for name in ("N3", "N4") for finger in fingers[name]]
+                             + [f"{finger}[cdd]" for finger in fingers["N3"]])
+    gm = " + ".join(f"{finger}[gm]" for finger in fingers["N3"])
+    figures = pole_two_ways(tmp_path, "N3/N4 mirror pole", corner, circuit, "m", gm, capacitance, 1e5)
     assert figures["estimate"] == pytest.approx(figures["pole"], rel=0.15)
