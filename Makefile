@@ -1,8 +1,12 @@
 PYTHON ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
+
+# signoff runs the converter benches' post scripts with python3, which must be the one
+# that holds the package's requirements
+export PATH := $(if $(wildcard .venv/bin/python),$(CURDIR)/.venv/bin:)$(PATH)
 CONFIG := signoff/vi_converter.toml
 BUILD := build
 
-.PHONY: all build netlists benches layouts characterisation signoff rings wire-rc loop startup unit test pending views clean
+.PHONY: all build netlists benches layouts characterisation signoff check-design rings wire-rc loop startup unit test pending views clean
 
 all: build signoff
 
@@ -22,6 +26,11 @@ characterisation:
 
 signoff:
 	signoff run $(CONFIG)
+
+# the conditions of equation (5) on the converter's netlist and the VBIAS headroom from the
+# transfer runs of the last signoff run, with G and Ires beside equation (5)
+check-design:
+	$(PYTHON) -m blocks.vi_converter.check --netlist $(BUILD)/views/vi_converter.spice --runs $(BUILD)/signoff/vi_converter/spec/transfer
 
 # the kit's deck does not ask for guard rings, so every built cell is held to the project's rule
 rings:
@@ -59,7 +68,7 @@ pending:
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
-test: unit build rings signoff wire-rc loop startup pending
+test: unit build rings signoff check-design wire-rc loop startup pending
 
 # refresh the committed copies of generated views after a change to a record
 views: netlists benches characterisation

@@ -321,3 +321,123 @@ def line_error_pct(bias, current):
         raise MeasureError("the fitted line is not positive over the sweep")
     error = 100 * np.max(np.abs(current / line - 1))
     return {"error_pct": float(error), "slope": float(slope), "intercept": float(intercept)}
+
+
+# converter benches
+
+def value_at(bias, values, at, name="sweep"):
+    """The value of a sweep at a bias point that the sweep holds."""
+    bias, values = checked_sweep(bias, values, name)
+    at = finite(at, "bias point")
+    hits = np.nonzero(np.abs(bias - at) <= EDGE)[0]
+    if len(hits) != 1:
+        raise MeasureError(f"{name} holds no point at {at} V")
+    return float(values[hits[0]])
+
+
+def largest(values, name):
+    """The greatest of a list of numbers, and its index."""
+    values = [finite(value, name) for value in values]
+    if not values:
+        raise MeasureError(f"no {name} to pick from")
+    index = int(np.argmax(values))
+    return values[index], index
+
+
+def checked_columns(name, least, *columns):
+    """Columns of numbers of one length, at least least long, every value finite."""
+    try:
+        columns = [np.asarray(values, dtype=float) for values in columns]
+    except (TypeError, ValueError):
+        raise MeasureError(f"{name}: values must be numbers") from None
+    if any(values.ndim != 1 for values in columns) or len({len(values) for values in columns}) != 1:
+        raise MeasureError(f"{name}: the columns must be one-dimensional and of one length")
+    if len(columns[0]) < least or not all(np.all(np.isfinite(values)) for values in columns):
+        raise MeasureError(f"{name}: shorter than {least} points, or holds a value that is not finite")
+    return columns
+
+
+def line_sensitivity(vin, vdd, iout):
+    """Largest magnitude of dIout/dVDD (A/V) over the VIN points of a sweep that holds
+    each VIN point at two supplies, and the VIN where it lies."""
+    vin, vdd, iout = checked_columns("line sweep", 1, vin, vdd, iout)
+    supplies = np.unique(vdd)
+    if len(supplies) != 2 or supplies[1] - supplies[0] <= EDGE:
+        raise MeasureError(f"line sweep: needs two supplies, got {supplies.tolist()}")
+    worst, where = None, None
+    for point in np.unique(vin):
+        chosen = np.abs(vin - point) <= EDGE
+        low = chosen & (vdd == supplies[0])
+        high = chosen & (vdd == supplies[1])
+        if low.sum() != 1 or high.sum() != 1:
+            raise MeasureError(f"line sweep: VIN {point} V is not held once at each supply")
+        slope = (iout[high][0] - iout[low][0]) / (supplies[1] - supplies[0])
+        if worst is None or abs(slope) > abs(worst):
+            worst, where = float(slope), float(point)
+    return worst, where
+
+
+# the inner share of the span over which the linearity error counts, and the delays
+# that the ideal line is tried at
+INNER = 0.9
+DELAYS = (0.0, 100e-9)
+DELAY_STEPS = 1001
+PERIOD_SAMPLES = 1000
+
+
+def linearity_error_pct(time, vin, iout, period, span, samples=PERIOD_SAMPLES):
+    """Largest relative linearity error (%) of Iout over the last period of a triangle.
+
+    The ideal line a + b VIN(t - td) is the least-squares line over the last period at
+    the delay td in DELAYS of least rms error, and the error counts while VIN(t - td)
+    lies in the inner INNER of the span. The last period is resampled at samples evenly
+    spaced points. Returns the error (signed, largest magnitude), td, a, b and the time
+    of the error."""
+    time, vin, iout = checked_columns("transient", SWEEP_LEAST_POINTS, time, vin, iout)
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("transient: time must rise strictly")
+    period = finite(period, "period")
+    bottom, top = (finite(value, "span") for value in span)
+    if period <= 0:
+        raise MeasureError(f"period {period} s is not positive")
+    if isinstance(samples, bool) or not isinstance(samples, int) or samples < 10:
+        raise MeasureError(f"samples must be a whole number of at least 10, not {samples!r}")
+    if not bottom < top:
+        raise MeasureError(f"span bottom {bottom} V must lie below its top {top} V")
+    start = time[-1] - period
+    if start - DELAYS[1] < time[0] - EDGE * period:
+        raise MeasureError(f"transient of {time[-1] - time[0]:.4g} s is shorter than a period and the longest delay")
+
+    grid = start + period / samples * np.arange(samples)
+    current = np.interp(grid, time, iout)
+    window = (time >= start - EDGE * period)
+    tolerance = 1e-3 * (top - bottom)
+    if vin[window].min() > bottom + tolerance or vin[window].max() < top - tolerance:
+        raise MeasureError(f"VIN runs from {vin[window].min():.4g} V to {vin[window].max():.4g} V over the last"
+                           f" period, not over the span {bottom} V to {top} V")
+
+    # least-squares line at every delay, and the delay of least rms error
+    delays = np.linspace(*DELAYS, DELAY_STEPS)
+    delayed = np.interp(grid[None, :] - delays[:, None], time, vin)
+    mean_x = delayed.mean(axis=1, keepdims=True)
+    mean_y = current.mean()
+    spread_x = ((delayed - mean_x) ** 2).sum(axis=1, keepdims=True)
+    if np.any(spread_x <= 0):
+        raise MeasureError("VIN is constant over the last period")
+    slope = ((delayed - mean_x) * (current - mean_y)).sum(axis=1, keepdims=True) / spread_x
+    intercept = mean_y - slope * mean_x
+    residual = current - (intercept + slope * delayed)
+    best = int(np.argmin(np.sqrt((residual ** 2).mean(axis=1))))
+
+    x = delayed[best]
+    ideal = intercept[best, 0] + slope[best, 0] * x
+    margin = (1 - INNER) / 2 * (top - bottom)
+    inner = (x >= bottom + margin) & (x <= top - margin)
+    if not inner.any():
+        raise MeasureError("no point of the last period lies in the inner span")
+    if np.any(ideal[inner] <= 0):
+        raise MeasureError("the ideal line is not positive over the inner span")
+    error = 100 * (current[inner] / ideal[inner] - 1)
+    index = int(np.argmax(np.abs(error)))
+    return {"error_pct": float(error[index]), "delay": float(delays[best]), "intercept": float(intercept[best, 0]),
+            "slope": float(slope[best, 0]), "time": float(grid[inner][index])}

@@ -30,8 +30,9 @@ First review of the plan
        unless the fastest case crosses over at no more than half of the G1
        pole estimate and of N1's measured drain pole. The fastest case,
        ss −30 °C, span top, lies at 0.439 and 0.447 of them (Amplifier and
-       loop). The ac bench on the extracted converter is not built yet
-       (``project:review:R1``). The operating-point study put P3 back at a
+       loop). The ac bench runs on the schematic at the three span points
+       (Converter benches), and on the extracted converter once its layout
+       exists (``project:review:R1``). The operating-point study put P3 back at a
        quarter of P4, because with the nulling device and the Miller
        capacitor of the chosen point P3 at half of P4 left 9.4° at
        ss −30 °C, span top. There the crossover stays under 0.32 of the G1
@@ -47,8 +48,9 @@ First review of the plan
        its best figure if none closes it.
      - The operating-point study, which recorded four generators and an N1
        replica and chose a diode whose feed runs out of headroom at
-       ss 130 °C (Operating-point study, VBIAS generator). ``vbias_v`` of the
-       transfer bench is not built yet (``project:review:R2``).
+       ss 130 °C (Operating-point study, VBIAS generator). The transfer bench
+       prints ``vbias_v`` at every corner, and ``make check-design`` holds it
+       at ss 130 °C to VDD − 0.2 V (Converter benches and the design check).
    * - R3
      - The triode margin was taken against VBIAS − Vtn, but N1 saturates at
        vdsat, about 0.72 to 0.89 of that, so a design meeting the old margin
@@ -68,7 +70,10 @@ First review of the plan
      - serious
      - The ac bench runs at the bottom, middle and top, and prints the least
        ``f3db_mhz`` and the largest ``peaking_db``.
-     - The ac bench. Not built yet (``project:review:R4``).
+     - The ac bench, which runs at the bottom, middle and top of the span and
+       prints the least ``f3db_mhz`` and the largest ``peaking_db``. On the
+       schematic the least is 6.16 MHz at tt 130 °C, and no case peaks
+       (Converter benches).
    * - R5
      - A half-length N2 passes every binding row, because the uncancelled
        square term adds only 0.2 % to 0.5 % of linearity error over the span.
@@ -76,8 +81,9 @@ First review of the plan
      - The fault is planted in the layout alone (LVS), in both views (the
        design check on G and Ires) and against ``spec:linearity`` as a listed
        miss.
-     - The three ``n2_half_length`` faults and the tests of
-       ``make check-design``. Not built yet (``project:review:R5``).
+     - The tests of ``make check-design``, which fail on a copy with N2 at
+       half its length in both views. The three ``n2_half_length`` faults of
+       signoff need the converter's layout (``project:review:R5``).
    * - R6
      - The mirror-ratio budget did not close. I1 is about 90 % of Iout,
        P6/P7 were left out of the budget, and a sampled row with no corners is
@@ -157,8 +163,10 @@ exists. The table keeps the cases that held.
        gave a 3σ shift of 1.9 µA in I1 from these two devices alone (the
        claim's 17 mV used the PMOS constant, the kit's NMOS constant is
        8.2 mV·µm). The IBIAS copy and the output mirror add to it, so the case
-       stands. The mismatch runs of the converter are not built yet
-       (``project:review:S2``).
+       stands. The transfer and supply benches run on the whole converter
+       with 30 samples at the rows' locked corners, and both rows are met on
+       the schematic, 79.0 µA and 279.0 µA at the worst (Converter benches).
+       The extracted converter needs its layout (``project:review:S2``).
    * - S3
      - The ring rule accepts a ring tied to its supply only in the labels.
        Magic extracts the p substrate as one node, so a p-tap ring whose metal
@@ -282,16 +290,20 @@ and VBIAS at 2.45 V, 2.6 V and 2.8 V for −30 °C, 27 °C and 130 °C).
        the P6 to P7 pole.
      - serious
      - N2's gate stays at VIN.
-     - The loop bench has N2's gate at VIN. The linearity bench is not
-       written yet (``project:review:T3``).
+     - The loop bench and the linearity bench have N2's gate at VIN. The
+       linearity row is met on the schematic at 0.169 % at the worst
+       (tt 130 °C).
    * - T4
      - The dynamic-linearity table used a gN1 and Iout that no kit operating
        point gives, so the 8 MHz floor was wrong.
      - serious
      - The floor is set by the bandwidth row and by the linearity bench at
        the loop's real margin.
-     - The linearity bench at ss 130 °C with two values of the Miller
-       capacitor (``project:review:T4``).
+     - The linearity bench at ss 130 °C with the Miller plate at the
+       corner's value and at twice its area gave 0.167 % and 0.288 %, against
+       0.126 % and 0.280 % from a first-order loop of the measured bandwidth
+       in front of the DC transfer. Its test holds the change to 0.6 to 1.6
+       times the model's (Converter benches).
    * - T5
      - An isolated p-well with a body bias fails a ring rule that wants every
        p-tap ring on VSS.
@@ -304,8 +316,9 @@ and VBIAS at 2.45 V, 2.6 V and 2.8 V for −30 °C, 27 °C and 130 °C).
        so a good design fails on about 15 % of seeds.
      - minor
      - The design target is mean + 3.7σ.
-     - ``spec:supply_current_mismatch`` on the converter
-       (``project:review:T6``).
+     - ``spec:supply_current_mismatch`` on the converter's schematic. The 30
+       samples at ff −30 °C give mean + 3.7σ = 281.5 µA (Converter
+       benches).
    * - T7
      - The area budget's 0.87 pF did not match the capacitor that the
        crossover implies.
@@ -553,6 +566,71 @@ W10 found nothing to fix.
      - none
      - None.
      - None.
+
+Review of the span, the design check and the floorplan
+-----------------------------------------------------
+
+After the operating-point study the plan gained a span-widening step, a
+floorplan and a design check, and one independent review with a deck of its
+own worked them through (X1 to X5).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - A design check holding G and Ires to the square-law equation (5)
+       cannot pass every nominal corner and fail a half-length N2 at every
+       corner, because the equation misses the nominal G by 13 % to 46 %
+       while the fault moves G by 40 % to 91 %.
+     - serious
+     - The check holds the paper's sizing conditions on the converter's
+       netlist (N1 and N2 of equal W/L, P4 = P5, P6 = P7) and the VBIAS
+       headroom, and prints G and Ires against equation (5) as ratios. The
+       spec rows that the fault fails are recorded from a run at the chosen
+       span.
+     - ``make check-design`` in ``make test``, with its tests on a copy with
+       N2 at half length in both views and on a copy with a P5 finger
+       dropped from both (Converter benches and the design check). The run
+       of the fault at the chosen span belongs to the span study
+       (``project:review:X1``).
+   * - X2
+     - Widening the span lowers the bandwidth at the 130 °C span bottoms,
+       where it is already least, by about 7 % to 9 % for a 1.00 V bottom.
+     - serious
+     - The span study holds the bandwidth at 6 MHz or more on the schematic
+       and names the hot bottoms as a limit.
+     - The ac bench gives 6.16 MHz at tt 130 °C at today's span. The span
+       study's sweep is not run yet (``project:review:X2``).
+   * - X3
+     - CI had no budget in runs. The converter adds about 150 sampled runs,
+       and a fault on a sampled row would add 210.
+     - serious
+     - The signoff run is counted in simulations, aims at 30 minutes, and
+       catches each fault with its cheapest check. A P5 finger dropped from
+       both views also fails the design check.
+     - The CI time in each closing note. The spec group now runs 390
+       simulations: 210 mirror samples, 97 transfer runs, 62 supply runs and
+       7 each of linearity, ac and line.
+   * - X4
+     - The tail P9 runs out of headroom before the pair at a wider span top
+       at ss −30 °C on 3.0 V.
+     - minor
+     - Named as a span limit.
+     - The span study (``project:review:X4``).
+   * - X5
+     - The floorplan put the two PMOS rows apart yet had them share a well,
+       and the MIM plate must be 7.88 µm tall with no via 2 under it.
+     - minor
+     - The PMOS rows lie against each other, the plate rules and bus exits
+       are stated, and a merged ring moves the missing_guard_ring patch with
+       it.
+     - The converter's layout and the area row (``project:review:X5``).
 
 Review of the drawn amplifier
 -----------------------------

@@ -55,7 +55,40 @@ def benches(out):
         write(out / "benches" / f"{name}.sp", text)
     text = environment.get_template("vbias.sp").render(ibias=spice.number(design.IBIAS))
     write(out / "benches" / "vbias.sp", text)
+    for name in CONVERTER_BENCHES:
+        write(out / "benches" / f"{name}.sp", converter_bench(name))
     review(out)
+
+
+CONVERTER_BENCHES = ("transfer", "supply", "linearity", "ac", "line")
+
+
+def converter_bench(name, span=None, triangle=None):
+    """A sign-off deck of the whole converter, over the design's span unless another
+    is given, and with the design's triangle unless another is given."""
+    if name not in CONVERTER_BENCHES:
+        raise ValueError(f"unknown converter bench {name!r}: expected one of {', '.join(CONVERTER_BENCHES)}")
+    points = design.span_points(span or design.SPAN)
+    triangle = dict(design.TRIANGLE, **(triangle or {}))
+    period = 1 / triangle["frequency"]
+    values = {key: spice.number(value) for key, value in points.items()}
+    return spice.environment(HERE / "templates").get_template(f"{name}.sp").render(
+        **values, points=values, half=spice.number((points["top"] - points["bottom"]) / 2),
+        ibias=spice.number(design.IBIAS), step=spice.number(design.TRANSFER_STEP) if name != "linearity"
+        else spice.number(triangle["step"]), supplies=design.SUPPLY_RANGE, sweep=design.AC_SWEEP,
+        frequency=f"{triangle['frequency'] / 1e6:g} MHz", period=spice.number(period),
+        half_period=spice.number(period / 2), stop=spice.number(triangle["periods"] * period))
+
+
+def converter_deck(name, corner, netlist=None, span=None, triangle=None):
+    """A converter bench made whole for a run outside signoff: the kit library at a corner
+    record's process, its temperature and supply, and the converter's netlist, by default
+    with the Miller plate scaled to the corner's cap setting."""
+    if netlist is None:
+        netlist = converter.netlist(corner=corner)
+    title, _, rest = converter_bench(name, span, triangle).partition("\n")
+    return (f"{title}\n.lib {spice.model_library()} {corner['process']}\n.temp {corner['temp']}\n"
+            f".param vdd={spice.number(corner['vdd'])}\n{netlist}\n{rest}")
 
 
 # review cases of the plan, rendered with the kit that PDK_ROOT names

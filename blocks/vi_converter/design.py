@@ -22,6 +22,13 @@ MIRROR_UNIT = Device("pfet_g5v0d10v5", w=5.0, l=5.5)
 # starting point of the operating-point study
 SPAN = (1.05, 1.25)
 IBIAS = 10e-6
+SUPPLY_RANGE = (3.0, 3.6)
+
+# converter benches: the DC sweep's step, the triangle of the linearity bench and the
+# transconductance sweep, which stops at 1 GHz for the reason given in loop.py
+TRANSFER_STEP = 0.005
+TRIANGLE = {"frequency": 1e6, "periods": 3, "step": 1e-9}
+AC_SWEEP = {"points": 50, "start": 1e3, "stop": 1e9}
 
 # N1 and N2 are two fingers each, 2.78/3.5 in all
 CORE_UNIT = Device("nfet_g5v0d10v5", w=1.39, l=3.5)

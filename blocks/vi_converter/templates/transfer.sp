@@ -1,0 +1,19 @@
+* converter transfer, VIN swept over the input span
+* rendered by blocks/vi_converter/build.py from blocks/vi_converter/templates/transfer.sp
+
+vdd vdd 0 {vdd}
+vin vin 0 {{ bottom }}
+ibias ibias 0 {{ ibias }}
+viout iout 0 {{ middle }}
+xdut vdd 0 vin ibias iout vi_converter
+
+.control
+set wr_singlescale
+set wr_vecnames
+dc vin {{ bottom }} {{ top }} {{ step }}
+let vin_v = v(vin)
+let iout = i(viout)
+let vbias = v(xdut.vbias)
+wrdata transfer.data vin_v iout vbias
+.endc
+.end

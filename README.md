@@ -13,8 +13,9 @@ from these primitives.
 A fresh clone needs two commands:
 
     make        # builds the converter's netlists and layouts, then runs signoff run signoff/vi_converter.toml
-    make test   # unit tests, the same build, the ring rule, the whole signoff run, the wire RC check,
-                # the loop and start-up benches on the converter's schematic, then prints signoff/pending
+    make test   # unit tests, the same build, the ring rule, the whole signoff run, the design check,
+                # the wire RC check, the loop and start-up benches on the converter's schematic,
+                # then prints signoff/pending
 
 The two schematic benches of `make test` also run alone:
 
@@ -29,6 +30,15 @@ schematic studies run outside `make test`:
 
 `WORKERS=N` sets how many ngspice runs go at once, each on one thread, and
 is the machine's core count unless given.
+
+signoff runs the converter's transfer, supply, linearity, ac and line benches
+(benches/, doc/benches.rst), and each bench's post command,
+`python3 -m blocks.vi_converter.figures BENCH`, takes the figures from the data
+that the deck wrote. The Makefile puts the virtual environment's python3 first
+on PATH for it. `make check-design` then reads the converter's netlist and the
+transfer runs of that signoff run. It fails unless N1 and N2 have equal W/L, P4
+equals P5, P6 equals P7 and VBIAS at ss 130 C on 3.0 V lies at least 0.2 V
+under VDD, and it prints G and Ires of the transfer bench against equation (5).
 
 `make rings` runs the guard-ring rule alone on the GDS files in build/gds, which
 `make layouts` writes. Every built cell must be listed with its body nets in
@@ -58,12 +68,12 @@ failing item is listed in signoff/pending, which `make test` prints.
 |---|---|
 | `bayline/` | the library: `tech` (layout rules), `magic` (Tcl writer), `layout` (geometry), `spice` (templates and the ngspice runner), `measure` (figures from simulation data), `primitives/` |
 | `bayline/templates/` | Jinja2 SPICE templates, a subcircuit and a bench for each primitive |
-| `blocks/vi_converter/` | `design.py` (records, operating point, Ires and G), `generator.py` (the VBIAS generator's cell and decks), `converter.py` (the converter's schematic), `build.py` (netlists, benches, layouts and the characterisation tables into build/), `loop.py` and `startup.py` (schematic benches), `study.py` and `core.py` (schematic studies) |
+| `blocks/vi_converter/` | `design.py` (records, operating point, Ires and G), `generator.py` (the VBIAS generator's cell and decks), `converter.py` (the converter's schematic), `build.py` (netlists, benches, layouts and the characterisation tables into build/), `figures.py` (the sign-off benches' figures), `check.py` (the design check), `loop.py` and `startup.py` (schematic benches), `study.py` and `core.py` (schematic studies) |
 | `benches/` | sign-off decks, rendered from `blocks/vi_converter/templates/` and committed by `make views` |
 | `views/` | rendered netlists of the cells and the converter, the VBIAS, device, Miller capacitor and input pair tables, committed, each naming its generator |
 | `signoff/` | configuration, the locked limits and the pending list |
 | `rules/` | the guard-ring rule (KLayout Python) and the list of cells with their body nets, run by `make rings` |
-| `doc/` | primitives, the output mirror, the core and generator cells, the amplifier and its loop, the guard-ring rule, device characterisation and the loop bench, the operating-point study, design review table |
+| `doc/` | primitives, the output mirror, the core and generator cells, the amplifier and its loop, the converter's benches and the design check, the guard-ring rule, device characterisation and the loop bench, the operating-point study, design review table |
 | `tests/` | pytest, with own inputs in `tests/cases/`, files from elsewhere in `tests/fixtures/` and the patches of signoff's faults in `tests/faults/` |
 
 Everything built goes to `build/`, which git ignores.
