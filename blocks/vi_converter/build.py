@@ -72,10 +72,10 @@ def converter_bench(name, span=None, triangle=None):
     triangle = dict(design.TRIANGLE, **(triangle or {}))
     period = 1 / triangle["frequency"]
     values = {key: spice.number(value) for key, value in points.items()}
+    step = triangle["step"] if name == "linearity" else design.TRANSFER_STEP
     return spice.environment(HERE / "templates").get_template(f"{name}.sp").render(
         **values, points=values, half=spice.number((points["top"] - points["bottom"]) / 2),
-        ibias=spice.number(design.IBIAS), step=spice.number(design.TRANSFER_STEP) if name != "linearity"
-        else spice.number(triangle["step"]), supplies=design.SUPPLY_RANGE, sweep=design.AC_SWEEP,
+        ibias=spice.number(design.IBIAS), step=spice.number(step), supplies=design.SUPPLY_RANGE, sweep=design.AC_SWEEP,
         frequency=f"{triangle['frequency'] / 1e6:g} MHz", period=spice.number(period),
         half_period=spice.number(period / 2), stop=spice.number(triangle["periods"] * period))
 

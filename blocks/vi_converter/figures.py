@@ -69,9 +69,7 @@ def ac(folder):
         response = columns["h_real"] + 1j * columns["h_imag"]
         bandwidths.append(measure.f3db(frequency, response))
         peaks.append(measure.peaking_db(frequency, response))
-    least, _ = measure.largest([-value for value in bandwidths], "bandwidth")
-    peaking, _ = measure.largest(peaks, "peaking")
-    return {"f3db_mhz": -least / 1e6, "peaking_db": peaking}
+    return {"f3db_mhz": min(bandwidths) / 1e6, "peaking_db": max(peaks)}
 
 
 def figures(bench, folder, period=None):
