@@ -54,12 +54,16 @@ startup:
 	$(PYTHON) -m blocks.vi_converter.startup --out $(BUILD)/startup --workers $(WORKERS)
 
 # schematic studies, not part of make test
-.PHONY: core study
+.PHONY: core study span
 core:
 	$(PYTHON) -m blocks.vi_converter.core --out $(BUILD)/core
 
 study:
 	$(PYTHON) -m blocks.vi_converter.study --out $(BUILD)/study --workers $(WORKERS)
+
+# the span sweep, or the spans given as SPANS="1.01-1.41 1.03-1.33"
+span:
+	$(PYTHON) -m blocks.vi_converter.span $(SPANS) --out $(BUILD)/span --workers $(WORKERS)
 
 unit:
 	$(PYTHON) -m pytest -q

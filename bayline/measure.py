@@ -392,7 +392,8 @@ def linearity_error_pct(time, vin, iout, period, span, samples=PERIOD_SAMPLES):
     the delay td in DELAYS of least rms error, and the error counts while VIN(t - td)
     lies in the inner INNER of the span. The last period is resampled at samples evenly
     spaced points. Returns the error (signed, largest magnitude), td, a, b and the time
-    of the error."""
+    of the error, and the largest error as a share of the swing b (top - bottom) over
+    the same points, also signed."""
     time, vin, iout = checked_columns("transient", SWEEP_LEAST_POINTS, time, vin, iout)
     if np.any(np.diff(time) <= 0):
         raise MeasureError("transient: time must rise strictly")
@@ -437,7 +438,14 @@ def linearity_error_pct(time, vin, iout, period, span, samples=PERIOD_SAMPLES):
         raise MeasureError("no point of the last period lies in the inner span")
     if np.any(ideal[inner] <= 0):
         raise MeasureError("the ideal line is not positive over the inner span")
+    # a swing within the rounding of the currents counts as flat
+    swing = slope[best, 0] * (top - bottom)
+    if swing <= EDGE * np.abs(current).max():
+        raise MeasureError(f"the ideal line does not rise over the span (slope {slope[best, 0]:.4g} A/V)")
     error = 100 * (current[inner] / ideal[inner] - 1)
     index = int(np.argmax(np.abs(error)))
+    swing_error = 100 * (current[inner] - ideal[inner]) / swing
+    swing_index = int(np.argmax(np.abs(swing_error)))
     return {"error_pct": float(error[index]), "delay": float(delays[best]), "intercept": float(intercept[best, 0]),
-            "slope": float(slope[best, 0]), "time": float(grid[inner][index])}
+            "slope": float(slope[best, 0]), "time": float(grid[inner][index]),
+            "swing_error_pct": float(swing_error[swing_index])}

@@ -12,6 +12,8 @@ from bayline import tech
 TEMPLATES = Path(__file__).parent / "templates"
 
 MODEL_LIBRARY = "sky130A/libs.tech/combined/sky130.lib.spice"
+# robustness runs outside signoff only
+OTHER_LIBRARIES = {"ngspice": "sky130A/libs.tech/ngspice/sky130.lib.spice"}
 
 SPICEINIT = """set ngbehavior=hsa
 set ng_nomodcheck
@@ -47,8 +49,13 @@ def render(template, **values):
     return environment().get_template(template).render(**values)
 
 
-def model_library():
-    return str(tech.kit_file(MODEL_LIBRARY, SpiceError))
+def model_library(name=None):
+    """The kit's combined model library, or another of its libraries by name."""
+    if name is None or name == "combined":
+        return str(tech.kit_file(MODEL_LIBRARY, SpiceError))
+    if name not in OTHER_LIBRARIES:
+        raise SpiceError(f"unknown model library {name!r}: expected combined or {', '.join(OTHER_LIBRARIES)}")
+    return str(tech.kit_file(OTHER_LIBRARIES[name], SpiceError))
 
 
 def parse_figures(text, names):

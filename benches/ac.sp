@@ -2,9 +2,9 @@
 * rendered by blocks/vi_converter/build.py from blocks/vi_converter/templates/ac.sp
 
 vdd vdd 0 {vdd}
-vin vin 0 dc 1.15 ac 1
+vin vin 0 dc 1.225 ac 1
 ibias ibias 0 1e-05
-viout iout 0 1.15
+viout iout 0 1.225
 xdut vdd 0 vin ibias iout vi_converter
 
 .control
@@ -17,13 +17,13 @@ let h_real = real(i(viout))
 let h_imag = imag(i(viout))
 wrdata ac_bottom.data h_real h_imag
 
-alter vin dc = 1.15
+alter vin dc = 1.225
 ac dec 50 1000 1e+09
 let h_real = real(i(viout))
 let h_imag = imag(i(viout))
 wrdata ac_middle.data h_real h_imag
 
-alter vin dc = 1.25
+alter vin dc = 1.4
 ac dec 50 1000 1e+09
 let h_real = real(i(viout))
 let h_imag = imag(i(viout))

@@ -2,9 +2,9 @@
 * rendered by blocks/vi_converter/build.py from blocks/vi_converter/templates/linearity.sp
 
 vdd vdd 0 {vdd}
-vin vin 0 pwl(0 1.05 5e-07 1.25 1e-06 1.05) r=0
+vin vin 0 pwl(0 1.05 5e-07 1.4 1e-06 1.05) r=0
 ibias ibias 0 1e-05
-viout iout 0 1.15
+viout iout 0 1.225
 xdut vdd 0 vin ibias iout vi_converter
 
 .control

@@ -3,10 +3,10 @@
 
 vdd vdd 0 {vdd}
 xdut vdd g1 d1 g2 iout output_mirror
-ip3 g1 0 dc 1.7075e-05 ac 1
-ip6 g2 0 3e-06
+ip3 g1 0 dc 1.5875e-05 ac 1
+ip6 g2 0 2.7e-06
 vd1 d1 0 1.05
-viout iout 0 1.15
+viout iout 0 1.225
 
 .control
 ac dec 100 1e4 1e9

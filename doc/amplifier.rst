@@ -11,7 +11,12 @@ schematic, views/vi_converter.spice.
 
 Every loop, start-up and capacitor figure in this document comes from
 ``make loop``, ``make startup`` and ``make characterisation`` on the commit
-that adds this document, unless another run is named.
+that adds this document, unless another run is named. Those runs were made
+over the 1.05 V to 1.25 V span with N1 and N2 at 1.39/3.5 and a fixed 2 µA
+tail. The span study then widened the span to 1.05 V to 1.40 V and fed the
+tail from N7 and N8 through P11 and P9 (Core and generator cells, Tail), so
+that it rises with temperature. The loop at that point is given in the
+operating-point study (Input span).
 
 Cells
 -----
@@ -56,8 +61,8 @@ Cells
      - 388.4
      - none
 
-P8 and P9, the IBIAS diode and the tail, sit in the bias mirror of the
-vbias_generator cell (Core and generator cells). The sizes and areas are the
+P8, the IBIAS diode, sits in the bias mirror of the vbias_generator cell, and
+the tail P9 in the tail_mirror cell (Core and generator cells). The sizes and areas are the
 bounding boxes of the GDS files that ``make layouts`` writes and the
 ``area_um2`` figures of ``signoff run``, in which every cell above passes
 DRC, LVS and extraction. The Miller capacitor uses metal 3 and metal 4

@@ -34,7 +34,8 @@ span point or a response that never falls by 3 dB makes the script exit with
        Iout
    * - linearity
      - transient, 1 MHz triangle over the span, three periods, 1 ns steps
-     - ``lin_err_pct`` and the delay ``lin_delay_ns`` at which it is taken
+     - ``lin_err_pct``, the delay ``lin_delay_ns`` at which it is taken and
+       ``lin_err_swing_pct``
    * - ac
      - AC at the bottom, middle and top of the span, 50 points a decade from
        1 kHz to 1 GHz
@@ -47,11 +48,14 @@ The linearity error is (Iout − Iideal)/Iideal, where Iideal = a + b·VIN(t −
 td) is the least-squares line over the last period. The last period is
 resampled at 1000 points, and td is tried from 0 to 100 ns in 0.1 ns steps.
 The delay of least rms error is kept, and the figure is the largest magnitude
-of the error while VIN(t − td) lies in the inner 90 % of the span. The span is
-read from the VIN column of the data. The AC responses are taken relative to
-their value at 1 kHz, and the sweep stops at 1 GHz because gate feedthrough
-from the ideal VIN source rises above the DC transfer near 5 GHz. The transfer
-script fails if VBIAS moves by more than 1 mV over the sweep.
+of the error while VIN(t − td) lies in the inner 90 % of the span.
+``lin_err_swing_pct`` is the largest magnitude of (Iout − Iideal)/(b·(top −
+bottom)) over the same points, the error as a share of the output swing. No
+limit of the specification holds it, and it is printed for the datasheet. The
+span is read from the VIN column of the data. The AC responses are taken
+relative to their value at 1 kHz, and the sweep stops at 1 GHz because gate
+feedthrough from the ideal VIN source rises above the DC transfer near 5 GHz.
+The transfer script fails if VBIAS moves by more than 1 mV over the sweep.
 
 Second methods
 --------------
@@ -73,8 +77,9 @@ tests/test_linearity.py and tests/test_converter_benches.py.
        the deck), and the delay within 0.05 ns
    * - ``lin_err_pct``
      - the converter at tt with a 10 kHz triangle against the DC sweep's
-       largest distance from its line over the inner 90 % of the span
-     - 0.0457 % against 0.0436 %, held within 10 %
+       largest distance from its line over the inner 90 % of the span, the
+       sweep read between its 5 mV steps at the inner span's edges
+     - 0.0702 % against 0.0667 % over 1.05 V to 1.40 V, held within 10 %
    * - ``f3db_mhz``, ``peaking_db``
      - stand-ins with a single RC pole and with a second-order response of
        Q = 2
@@ -91,8 +96,10 @@ Results on the schematic
 ------------------------
 
 The figures below come from ``signoff run signoff/vi_converter.toml`` on the
-converter's schematic, with the kit's libs.tech/combined models and the MIM
-capacitor at the corner's cap setting (build/signoff/vi_converter/spec/).
+converter's schematic over the 1.05 V to 1.40 V span, with the kit's
+libs.tech/combined models and the MIM capacitor at the corner's cap setting
+(build/signoff/vi_converter/spec/), on the commit that widens the span. The
+swing-relative error is ``lin_err_swing_pct`` of the same runs.
 
 .. list-table::
    :header-rows: 1
@@ -104,75 +111,84 @@ capacitor at the corner's cap setting (build/signoff/vi_converter/spec/).
      - Ires (µA)
      - VBIAS (V)
      - Linearity (%)
+     - Of the swing (%)
      - f3db (MHz)
      - Line (nA/V)
    * - tt
-     - 106.14
-     - 96.03
-     - 50.46
-     - 43.11
+     - 105.54
+     - 89.26
+     - 46.23
+     - 40.81
      - 2.630
-     - 0.120
-     - 12.78
-     - 3445
+     - 0.262
+     - 1.47
+     - 11.58
+     - 3503
    * - tt −30 °C
-     - 108.69
-     - 100.29
-     - 41.85
-     - 56.25
+     - 107.82
+     - 93.04
+     - 41.95
+     - 48.61
      - 2.424
-     - 0.097
-     - 19.65
-     - 2453
+     - 0.432
+     - 2.93
+     - 12.26
+     - 2463
    * - tt 130 °C
-     - 95.25
-     - 83.56
-     - 58.42
-     - 22.29
+     - 96.42
+     - 77.92
+     - 52.84
+     - 22.63
      - 2.953
-     - 0.169
-     - 6.16
-     - 21173
+     - 0.382
+     - 1.65
+     - 9.05
+     - 22201
    * - ss −30 °C
-     - 104.84
-     - 97.15
-     - 38.34
-     - 56.81
+     - 103.33
+     - 89.82
+     - 38.29
+     - 49.27
      - 2.464
-     - 0.099
-     - 15.27
-     - 2499
+     - 0.471
+     - 3.33
+     - 8.16
+     - 2489
    * - ss 130 °C
-     - 80.56
-     - 71.25
-     - 46.50
-     - 22.49
+     - 80.85
+     - 66.19
+     - 41.83
+     - 22.43
      - 2.785
-     - 0.168
-     - 6.40
-     - 24395
+     - 0.409
+     - 1.92
+     - 6.74
+     - 25515
    * - ff −30 °C
-     - 112.37
-     - 103.24
-     - 45.49
-     - 55.38
+     - 112.20
+     - 96.08
+     - 45.76
+     - 47.62
      - 2.382
-     - 0.100
-     - 24.95
-     - 2430
+     - 0.413
+     - 2.71
+     - 17.46
+     - 2459
    * - ff 130 °C
-     - 100.81
-     - 88.25
-     - 62.76
-     - 22.42
+     - 102.48
+     - 82.54
+     - 56.96
+     - 22.93
      - 2.944
-     - 0.158
-     - 7.42
-     - 17798
+     - 0.386
+     - 1.63
+     - 12.21
+     - 18708
 
-No case shows peaking, because the transconductance falls from its 1 kHz
-value at every corner and span point. The supply current at 3.6 V is
-268.5 µA at ff −30 °C and 242.3 µA at ff 130 °C.
+The swing, Iout at the top less Iout at the bottom, runs from 13.50 µA
+(ss −30 °C) to 19.94 µA (ff 130 °C) and is 16.28 µA at tt. The peaking is
+0.06 dB at ff 130 °C and nothing elsewhere. The supply current at 3.6 V is
+265.7 µA at ff −30 °C and 248.8 µA at ff 130 °C.
 
 .. list-table::
    :header-rows: 1
@@ -184,37 +200,42 @@ value at every corner and span point. The supply current at 3.6 V is
      - Margin
    * - linearity
      - at most 1 %
-     - 0.169 %
-     - tt 130 °C
-     - 0.831 %
+     - 0.471 %
+     - ss −30 °C
+     - 0.529 %
    * - iout_top
      - 70 µA to 130 µA
-     - 80.6 µA and 112.4 µA
+     - 80.8 µA and 112.2 µA
      - ss 130 °C and ff −30 °C
-     - 10.6 µA and 17.6 µA
+     - 10.8 µA and 17.8 µA
    * - supply_current
      - at most 300 µA
-     - 268.5 µA
+     - 265.7 µA
      - ff −30 °C, 3.6 V
-     - 31.5 µA
+     - 34.3 µA
    * - iout_top_mismatch
      - 70 µA to 130 µA
-     - 79.0 µA and 117.0 µA
+     - 79.8 µA and 116.2 µA
      - ss 130 °C and ff −30 °C, mean ∓ 3σ of 30 samples
-     - 9.0 µA and 13.0 µA
+     - 9.8 µA and 13.8 µA
    * - supply_current_mismatch
      - at most 300 µA
-     - 279.0 µA
+     - 275.1 µA
      - ff −30 °C, 3.6 V, mean + 3σ of 30 samples
-     - 21.0 µA
+     - 24.9 µA
    * - bandwidth
      - at least 5 MHz
-     - 6.16 MHz
-     - tt 130 °C
-     - 1.16 MHz
+     - 6.74 MHz
+     - ss 130 °C
+     - 1.74 MHz
+   * - mirror_ratio (extracted cell)
+     - −1.5 % to 1.5 %
+     - −0.920 % and 0.933 %
+     - mean ∓ 3σ of 30 samples, ff −30 °C
+     - 0.567 %
 
-The stretch rows are missed: the linearity error exceeds 0.1 % at four
-corners, and the line sensitivity is 2430 nA/V to 24395 nA/V against
+The stretch rows are missed: the linearity error exceeds 0.1 % at every
+corner, and the line sensitivity is 2459 nA/V to 25515 nA/V against
 850 nA/V, because the generator's VBIAS follows VDD. Both stand in
 signoff/pending.
 
@@ -236,29 +257,29 @@ give the following.
      - Mean ∓ 3.7σ
    * - Iout at the top (µA)
      - ss 130 °C
-     - 80.59
-     - 0.52
-     - 78.66 to 82.52
+     - 80.88
+     - 0.35
+     - 79.58 to 82.18
    * - Iout at the top (µA)
      - ff −30 °C
-     - 112.31
-     - 1.57
-     - 106.51 to 118.10
+     - 112.15
+     - 1.35
+     - 107.14 to 117.16
    * - Iout at the top (µA)
      - ff 130 °C
-     - 100.79
-     - 1.07
-     - 96.84 to 104.74
+     - 102.47
+     - 0.87
+     - 99.26 to 105.69
    * - Supply current (µA)
      - ff −30 °C, 3.6 V
-     - 268.32
-     - 3.56
-     - 281.47 at the most
+     - 265.51
+     - 3.21
+     - 277.38 at the most
    * - Supply current (µA)
      - ff 130 °C, 3.6 V
-     - 242.30
-     - 2.42
-     - 251.26 at the most
+     - 248.70
+     - 2.09
+     - 256.44 at the most
 
 Design check
 ------------

@@ -568,7 +568,7 @@ W10 found nothing to fix.
      - None.
 
 Review of the span, the design check and the floorplan
------------------------------------------------------
+------------------------------------------------------
 
 After the operating-point study the plan gained a span-widening step, a
 floorplan and a design check, and one independent review with a deck of its
@@ -782,3 +782,163 @@ gain margin at least 20.1 dB.
        an ideal sink of 0.6 µA, gave 62.9° there.
      - ``project:weakness:second_library``.
 
+
+Review of the first widened span
+--------------------------------
+
+The span study first chose 1.03 V to 1.33 V with the fixed 2 µA tail, N1 and
+N2 re-centred to 1.34/3.5, and nothing else changed. One reviewer with no
+part in it, given the plan and the change with the converter's rendered
+schematic, reproduced the change's phase margin (55.25° against 55.2° at
+ff −30 °C, span top), bandwidth, tail margin, Iout and supply figures in
+decks of its own, and then worked the loop under mismatch and with the
+junctions of a layout (A1 to A5). The change was withdrawn, the tail was
+made to rise with temperature and the span was chosen again (Input span in
+the design study).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A1
+     - At ff −30 °C, span top the margin of 55.25° fell to 49.4° at the
+       least of 30 mismatch samples (12 of them under 55°), and to 48.2°
+       with 0.5 µm of diffusion on every finger. Each femtofarad on N1's
+       drain cost about 0.9°. A choice resting on 0.25° of margin cannot
+       survive the layout.
+     - serious
+     - The tail P9 is fed from N7, whose gate is at VBIAS, over the diode N8,
+       so the tail and gm1 rise with temperature and the cold tops gain
+       margin. The span is chosen again with the new tail, and the chosen
+       span is run with diffusion and under mismatch.
+     - ``make span`` with ``--robustness`` at 1.05 V to 1.40 V: every one of
+       30 samples keeps 56.5° or more at ff −30 °C, span top. With 0.5 µm of
+       diffusion the margin there is 53.7° (B1).
+   * - A2
+     - At ss −30 °C, span top the gain margin was only 4.5 dB, and over 30
+       mismatch samples the margin fell to 30.4° (11 under 55°) with 2.2 dB
+       of gain margin, because the loop gain stays within 2.3 dB of unity
+       from 42 MHz to 75 MHz above the nulling zero.
+     - serious
+     - The same new tail, which lowers gm1 and the loop gain at the cold
+       corners.
+     - The same robustness run: 81.4° and 10.3 dB at the least of 30
+       samples at ss −30 °C, span top.
+   * - A3
+     - At tt 130 °C, span bottom the bandwidth of 6.05 MHz fell to 5.48 MHz
+       at the least of 30 samples, with 14 of them under the 6 MHz budget.
+     - minor
+     - The new tail raises gm1 at 130 °C, and the bottom moved to 1.05 V
+       under the inversion condition of A4.
+     - The robustness run: 6.22 MHz at the least of 30 samples at ss 130 °C,
+       span bottom (B2).
+   * - A4
+     - N2's overdrive of 0.1 V over the model's threshold, taken as strong
+       inversion, leaves N2 at gm/Id = 12.5 V⁻¹ at the ss −30 °C bottom, in
+       moderate inversion. The tail's margin vds − vdsat hides a fall of
+       gm/gds from 185 to 65 at the top.
+     - minor
+     - The condition is now the plan's own, N2's gate at least 0.15 V over
+       its constant-current threshold of the device table at every corner,
+       which puts the bottom at 1.05 V. The linearity bench still decides the
+       square-law error. The tail keeps the vds − vdsat margin, and with the
+       new tail P9 runs in weak inversion at 0.6 µA to 4.7 µA.
+     - ``make span`` (the N2−Vtn column and its condition).
+   * - A5
+     - The mirror row and the other budgets were not run again at the new
+       drains. At P4's drain of 1.33 V and P5's of 1.18 V the mirror's
+       systematic error rose by 0.03 to 0.06 points, and |mean| + 3.7σ came
+       to 1.35 % and 1.36 % at the −30 °C corners on the schematic, inside
+       the 1.5 % target.
+     - minor
+     - Every binding row is measured again by signoff at the chosen point,
+       and the design study reports every budget.
+     - ``signoff run`` in CI (spec:mirror_ratio on the extracted cell), and
+       the design study's budget table.
+
+Review of the tail that rises with temperature
+----------------------------------------------
+
+The tail of A1 and A2 (N7 at VBIAS over the diode N8, mirrored 3:6 by P11
+and P9) and the span chosen with it, 1.05 V to 1.40 V with N1 and N2 at
+1.30/3.5, were worked through by one more reviewer with no part in them,
+given the plan and the change with the converter's rendered schematic. In
+about 1500 decks of its own it reproduced the least phase margin (59.9° at
+tt, span top), the least bandwidth (6.74 MHz at ss 130 °C, bottom), the
+tail's headroom, N2's distance from its threshold, Iout at the top, the swing
+and the supply current. Four forced starting states and supply and IBIAS
+ramps of 1 µs and 100 µs found no second operating point, and the Miller
+capacitor's largest current under the triangle is 0.092 µA against the least
+tail of 0.370 µA over 30 samples, so the first stage does not slew (B1 to
+B5).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - With 0.5 µm of diffusion on every finger the phase margin at
+       ff −30 °C, span top is 53.7°, and 51.9° at the least of 30 samples.
+       At tt, span top it is 55.4°, and the crossing ff 130 °C on 3.0 V gave
+       53.6°. Mismatch alone keeps every sample above 55°. A 1.33 V top
+       restores 56.2° at mean − 3σ with diffusion.
+     - serious
+     - Not made here. The span keeps the span study's conditions, which
+       hold the nominal schematic. 0.5 µm on each side of every
+       finger is more diffusion than the drawn cells give, so the converter's
+       extracted layout decides, and the top or the compensation is changed
+       then if the margin is short.
+     - ``make span`` with ``--robustness`` (53.7° at ff −30 °C, span top)
+       and ``project:review:B1``.
+   * - B2
+     - The bandwidth at ss 130 °C, span bottom is 6.74 MHz nominal, but
+       6.26 MHz at the least of 30 samples and about 5.87 MHz at mean −
+       3.7σ, under the 6 MHz budget and above the 5 MHz row. The tail is
+       least there among the 130 °C corners (1.94 µA), because VBIAS stops
+       short at ss 130 °C on 3.0 V.
+     - minor
+     - The bottom stays at 1.05 V, set by N2's threshold condition. The
+       sampled bandwidth is reported with the span.
+     - The robustness run (6.22 MHz at the least of 30 samples) and
+       ``project:review:B2``.
+   * - B3
+     - The tail's σ over 30 samples is 9.7 % at ss −30 °C and about 3 % at
+       130 °C, from P11, P9, N7, N8 and the VBIAS path. It moves the phase
+       margin by about 0.2° and the cold bandwidth by about 0.2 MHz.
+     - minor
+     - Not made here. Four times the gate area for P11 and P9 and twice for
+       N7 and N8 would halve it.
+     - ``project:review:B3``.
+   * - B4
+     - At 130 °C the tail follows VDD, by 53 % from 3.0 V to 3.6 V at ss,
+       because VBIAS does. P10 leaves saturation at tt 130 °C on 3.3 V as
+       well (−16 mV), not only at ss 130 °C on 3.0 V. P9's least headroom is
+       0.229 V at ss 130 °C, span top, not at ss −30 °C.
+     - minor
+     - At the supply extremes the reviewer's phase margin stayed at 59.7° or
+       more and the bandwidth at 6.90 MHz or more, except the crossing of
+       B1. The crossings are run with the shortest bench outside CI.
+     - ``project:crossings`` and ``project:review:B4``.
+   * - B5
+     - The change did not report N1's triode margin or its conductance at
+       the new top, and described gm1 as held over temperature, though it
+       rises 2.3 times from −30 °C to 130 °C at tt.
+     - minor
+     - The seven-corner table of the design study reports N1's vdsat
+       against the top and gN1, and the tail is described as one that rises
+       with temperature.
+     - The design study's seven-corner table.
+
+The reviewer also saw the closed-loop transfer peak by 4 dB to 8 dB in its
+own decks, which the project's ac bench, swept to 1 GHz, does not show. That
+was not examined further here.

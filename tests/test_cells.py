@@ -40,10 +40,10 @@ def test_n1_n2_fingers_are_the_study_size(core):
 def test_generator_subcircuit_places_both_parts():
     text = generator.GeneratorCell().spice()
     lines = text.splitlines()
-    assert ".subckt vbias_generator VDD VSS BIAS TAIL VBIAS" in lines
-    assert "xbias VDD BIAS TAIL VBIAS bias_mirror" in lines
+    assert ".subckt vbias_generator VDD VSS BIAS VBIAS" in lines
+    assert "xbias VDD BIAS VBIAS bias_mirror" in lines
     assert "xdiode VSS VBIAS vbias_diode" in lines
-    assert ".subckt bias_mirror VDD BIAS TAIL VBIAS" in lines
+    assert ".subckt bias_mirror VDD BIAS VBIAS" in lines
     assert ".subckt vbias_diode VSS VBIAS" in lines
     assert " ad=" not in text
     junctions = generator.GeneratorCell().spice(diffusion=0.5).splitlines()
@@ -95,16 +95,14 @@ def test_vbias_wire_joins_the_feed_and_the_diode_alone(drawn):
     diode_top = diode_height[3] - diode_height[1]
     lower = [box for box in drawn.boxes[layout.METAL2] if box[3] <= diode_top]
     assert lower and all(piece(box) == wire for box in lower)
-    assert piece(ports["BIAS"].box) != wire and piece(ports["TAIL"].box) != wire
-    assert piece(ports["BIAS"].box) != piece(ports["TAIL"].box)
+    assert piece(ports["BIAS"].box) != wire
 
 
 def test_generator_ports_in_order(drawn):
     ordered = sorted(drawn.labels, key=lambda label: label.index)
-    assert [label.net for label in ordered] == generator.GeneratorCell.ports
+    assert [label.net for label in ordered] == generator.GeneratorCell().ports
     layers = {label.net: label.layer for label in ordered}
-    assert layers == {"VDD": "metal1", "VSS": "metal1", "BIAS": "metal2", "TAIL": "metal2",
-                      "VBIAS": "metal2"}
+    assert layers == {"VDD": "metal1", "VSS": "metal1", "BIAS": "metal2", "VBIAS": "metal2"}
 
 
 def test_place_shifts_boxes_and_fingers_not_labels():

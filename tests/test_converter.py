@@ -28,7 +28,9 @@ def instance(lines, name):
 def test_top_places_every_cell_on_the_converter_nets(netlist):
     ports, lines = netlist["vi_converter"]
     assert ports == ["VDD", "VSS", "VIN", "IBIAS", "IOUT"]
-    assert instance(lines, "xgenerator") == ["xgenerator", "VDD", "VSS", "IBIAS", "TAIL", "VBIAS", "vbias_generator"]
+    assert instance(lines, "xgenerator") == ["xgenerator", "VDD", "VSS", "IBIAS", "VBIAS", "vbias_generator"]
+    assert instance(lines, "xtail_mirror") == ["xtail_mirror", "VDD", "TAILBIAS", "TAIL", "tail_mirror"]
+    assert instance(lines, "xtail_stack") == ["xtail_stack", "VSS", "VBIAS", "TAILBIAS", "STACK", "tail_stack"]
     assert instance(lines, "xpair") == ["xpair", "VDD", "TAIL", "VIN", "D1", "M", "X", "input_pair"]
     assert instance(lines, "xload") == ["xload", "VSS", "M", "X", "load_mirror"]
     assert instance(lines, "xdriver") == ["xdriver", "VSS", "X", "G1", "driver"]
@@ -36,7 +38,7 @@ def test_top_places_every_cell_on_the_converter_nets(netlist):
     assert instance(lines, "xmiller") == ["xmiller", "G1", "Z", "miller"]
     assert instance(lines, "xoutput") == ["xoutput", "VDD", "G1", "D1", "G2", "IOUT", "output_mirror"]
     assert instance(lines, "xcore") == ["xcore", "VSS", "VIN", "VBIAS", "D1", "G2", "core"]
-    assert len(lines) == 8
+    assert len(lines) == 10
 
 
 def test_n2_gate_at_vin_and_p2_gate_on_n1_drain(netlist):
@@ -102,7 +104,8 @@ def test_broken_and_held_forms():
     held = subcircuits(converter.netlist(held=True))
     ports, lines = held["vi_converter"]
     assert ports[-1] == "VBIAS" and "vbias_diode" not in held and "vbias_generator" not in held
-    assert instance(lines, "xbias") == ["xbias", "VDD", "IBIAS", "TAIL", "VBIAS", "bias_mirror"]
+    assert instance(lines, "xbias") == ["xbias", "VDD", "IBIAS", "VBIAS", "bias_mirror"]
+    assert instance(lines, "xtail_stack")[2] == "VBIAS"
 
 
 def test_corner_scales_the_plates():

@@ -152,7 +152,7 @@ def test_transfer_figures_printed(tmp_path, capsys):
     write_transfer(tmp_path)
     assert figures.main(["transfer", "--dir", str(tmp_path)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert float(printed["iout_top_ua"]) == pytest.approx(95.0)
+    assert float(printed["iout_top_ua"]) == pytest.approx(20 + 60 * SPAN[1])
     assert float(printed["vbias_v"]) == pytest.approx(2.6)
 
 
@@ -195,9 +195,11 @@ def test_linearity_of_a_slow_triangle_against_the_dc_sweep(tmp_path):
     _, columns = spice.read_data(folders["transfer"] / "transfer.data", ["vin_v", "iout", "vbias"])
     vin, iout = columns["vin_v"], columns["iout"]
     slope, intercept = np.polyfit(vin, iout, 1)
-    margin = 0.05 * (SPAN[1] - SPAN[0]) - 1e-9
-    inner = (vin >= SPAN[0] + margin) & (vin <= SPAN[1] - margin)
-    dc = 100 * np.max(np.abs(iout[inner] / (intercept + slope * vin[inner]) - 1))
+    # the inner span's edges need not fall on the sweep's 5 mV steps, and the error is
+    # largest there, so the sweep is read between its steps
+    margin = 0.05 * (SPAN[1] - SPAN[0])
+    inner = np.linspace(SPAN[0] + margin, SPAN[1] - margin, 2001)
+    dc = 100 * np.max(np.abs(np.interp(inner, vin, iout) / (intercept + slope * inner) - 1))
     assert found["lin_err_pct"] == pytest.approx(dc, rel=0.1)
 
 

@@ -23,12 +23,21 @@ def test_equation_5_by_hand():
     assert result["g"] == pytest.approx(69.897e-6, rel=1e-4)
 
 
+# the case tables characterise the unit that the hand figures use
+CASE_UNIT = design.Device("nfet_g5v0d10v5", w=1.39, l=3.5)
+
+
+@pytest.fixture
+def case_unit(monkeypatch):
+    monkeypatch.setattr(design, "CORE_UNIT", CASE_UNIT)
+
+
 def transfer_case(corner="tt", **options):
     return design.transfer(corner, path=CASES / "devices_good.csv", vbias_path=CASES / "vbias_good.csv",
                            **options)
 
 
-def test_transfer_from_a_table():
+def test_transfer_from_a_table(case_unit):
     # two fingers of 1.39/3.5 each, so the hand figures above
     result = transfer_case()
     assert result["vbias"] == 2.6
@@ -56,12 +65,12 @@ def test_device_figures_in_si_units():
     ("devices_negative_k.csv", "not positive"),
     ("devices_missing.csv", "missing"),
 ])
-def test_bad_tables_fail(case, message):
+def test_bad_tables_fail(case, message, case_unit):
     with pytest.raises(ValueError, match=message):
         design.transfer("tt", path=CASES / case, vbias_path=CASES / "vbias_good.csv")
 
 
-def test_corner_missing_from_the_table():
+def test_corner_missing_from_the_table(case_unit):
     with pytest.raises(ValueError, match="no row"):
         transfer_case("ss_hot")
 
@@ -97,7 +106,7 @@ def test_unknown_corner(corner):
 
 
 @pytest.mark.parametrize("fingers", [0, -1, 1.5, "2"])
-def test_bad_finger_count(fingers):
+def test_bad_finger_count(fingers, case_unit):
     with pytest.raises(ValueError, match="fingers"):
         transfer_case(fingers=fingers)
 

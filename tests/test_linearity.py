@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from bayline import measure
+from blocks.vi_converter import figures
 
 PERIOD = 1e-6
 SPAN = (1.05, 1.25)
@@ -49,6 +50,36 @@ def test_known_parabola_and_delay(curve):
     assert math.copysign(1, found["error_pct"]) == math.copysign(1, curve)
 
 
+@pytest.mark.parametrize("curve", [2e-4, -2e-4])
+def test_swing_error_of_a_known_parabola(curve):
+    offset, slope, delay = 40e-6, 50e-6, 37.3e-9
+    found = measure.linearity_error_pct(*record(parabola(offset, slope, curve), delay), PERIOD, SPAN)
+
+    # at either inner edge the parabola stands curve (0.81 - 1/3) h^2 off its line
+    swing = slope * 2 * HALF
+    assert found["swing_error_pct"] == pytest.approx(100 * curve * (0.81 - 1 / 3) * HALF**2 / swing, rel=0.02)
+
+    # the error relative to Iout is largest at the bottom edge, where the line is lowest
+    line = offset + curve * HALF**2 / 3 + slope * (MIDDLE - 0.9 * HALF)
+    assert found["swing_error_pct"] / found["error_pct"] == pytest.approx(line / swing, rel=1e-3)
+
+
+# a swing under a billionth of the largest current counts as flat
+FLAT = measure.EDGE * 40e-6 / (2 * HALF)
+
+
+@pytest.mark.parametrize("slope", [-1e-9, 0.0, FLAT / 2])
+def test_flat_or_falling_line_fails(slope):
+    with pytest.raises(measure.MeasureError):
+        measure.linearity_error_pct(*record(parabola(40e-6, slope, 0.0)), PERIOD, SPAN)
+
+
+@pytest.mark.parametrize("slope", [2 * FLAT, 1e-9])
+def test_barely_rising_line_is_measured(slope):
+    found = measure.linearity_error_pct(*record(parabola(40e-6, slope, 0.0)), PERIOD, SPAN)
+    assert found["swing_error_pct"] == pytest.approx(0, abs=1e-3)
+
+
 def test_a_straight_line_has_no_error():
     found = measure.linearity_error_pct(*record(parabola(40e-6, 50e-6, 0.0), 12e-9), PERIOD, SPAN)
     assert found["error_pct"] == pytest.approx(0, abs=1e-6)
@@ -81,7 +112,8 @@ def test_inner_span_edge():
     assert abs(outside["error_pct"]) < 0.01
 
 
-@pytest.mark.parametrize("first, second", [(0.5e-6, -0.3e-6), (-0.3e-6, 0.5e-6), (-0.5e-6, 0.3e-6)])
+@pytest.mark.parametrize("first, second", [(0.5e-6, -0.3e-6), (-0.3e-6, 0.5e-6), (-0.5e-6, 0.3e-6),
+                                           (0.3e-6, -0.5e-6)])
 def test_largest_of_two_bumps_in_both_orders(first, second):
     time, vin, current = record(parabola(40e-6, 50e-6, 0.0))
     for at, height in ((2.2e-6, first), (2.7e-6, second)):
@@ -91,6 +123,7 @@ def test_largest_of_two_bumps_in_both_orders(first, second):
     at = 2.2e-6 if largest == first else 2.7e-6
     assert found["time"] == pytest.approx(at, abs=1e-9)
     assert found["error_pct"] == pytest.approx(100 * largest / (40e-6 + 50e-6 * triangle(at)), rel=0.02)
+    assert found["swing_error_pct"] == pytest.approx(100 * largest / (50e-6 * 2 * HALF), rel=0.02)
 
 
 def garbled(change):
@@ -158,6 +191,31 @@ def test_first_order_loop_lag_is_taken_out_by_the_delay():
     assert 2e-6 + edge <= found["time"] <= 2e-6 + edge + 2e-9
     bound = 100 * 50e-6 * 2 * 0.4e6 * tau * math.exp(-edge / tau) / (40e-6 + 50e-6 * (SPAN[0] + 0.01))
     assert 0 < found["error_pct"] < bound
+
+
+# the figures script on a written transient
+
+def write_linearity(folder, garble=None):
+    lines = [" time vin_v iout"] + [f"{t:.9e} {v:.9e} {i:.9e}"
+                                    for t, v, i in zip(*record(parabola(40e-6, 50e-6, 2e-4)))]
+    if garble is not None:
+        lines[garble] = lines[garble].replace("e", "x", 1)
+    (folder / "linearity.data").write_text("\n".join(lines) + "\n")
+
+
+def test_linearity_figures_printed(tmp_path, capsys):
+    write_linearity(tmp_path)
+    assert figures.main(["linearity", "--dir", str(tmp_path), "--period", str(PERIOD)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    swing = 100 * 2e-4 * (0.81 - 1 / 3) * HALF**2 / (50e-6 * 2 * HALF)
+    assert float(printed["lin_err_swing_pct"]) == pytest.approx(swing, rel=0.02)
+    assert float(printed["lin_err_pct"]) < float(printed["lin_err_swing_pct"])
+
+
+def test_garbled_or_missing_linearity_file_fails(tmp_path):
+    assert figures.main(["linearity", "--dir", str(tmp_path), "--period", str(PERIOD)]) == 2
+    write_linearity(tmp_path, garble=5)
+    assert figures.main(["linearity", "--dir", str(tmp_path), "--period", str(PERIOD)]) == 2
 
 
 # figures of the other converter benches

@@ -80,18 +80,19 @@ def test_crossover_against_loop_model(bench):
     # 14.7 fF on N1's drain and 55 fF on G1, so it lacks the N3/N4 mirror
     # pole and the pair's own gate and drain capacitance; above the first
     # stage pole both crossovers are set by gm1 / Cc and should agree closely
-    # (4.46 MHz here against 4.41 MHz in the model)
+    # (4.64 MHz here against 4.58 MHz in the model)
     row, _, _ = bench
     assert row["crossover_hz"] == pytest.approx(loop_model()["crossover_hz"], rel=0.15)
 
 
 def test_supply_current_against_the_branches(bench):
-    # P4 and P5 carry I1, P6 and P7 carry I2 = Iout - I1, P3 carries I1/4, and the
-    # IBIAS mirror draws IBIAS with the tail and the generator's feed on top
+    # P4 and P5 carry I1, P6 and P7 carry I2 = Iout - I1, P3 carries I1/4, the IBIAS
+    # mirror draws IBIAS with the generator's feed on top, and the tail mirror draws the
+    # tail with P11's share on top
     row, _, _ = bench
-    mirror = design.bias_mirror()
-    bias = design.IBIAS * (1 + mirror.ratio("P9") + mirror.ratio("P10"))
-    branches = 2 * row["iout"] + row["i1"] / design.output_mirror().ratio("P4") + bias
+    bias = design.IBIAS * (1 + design.bias_mirror().ratio("P10"))
+    tail = row["itail"] * (1 + 1 / design.tail_mirror().ratio("P9"))
+    branches = 2 * row["iout"] + row["i1"] / design.output_mirror().ratio("P4") + bias + tail
     assert row["idd"] == pytest.approx(branches, rel=0.03)
 
 

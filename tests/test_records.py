@@ -124,8 +124,37 @@ def test_bias_mirror_record():
     mirror = design.bias_mirror()
     (row,) = mirror.rows
     assert row == row[::-1]
-    assert mirror.ratio("P9") == pytest.approx(0.2) and mirror.ratio("P10") == pytest.approx(0.6)
+    assert mirror.ratio("P10") == pytest.approx(0.6)
+    assert mirror.ports == ["VDD", "BIAS", "VBIAS"]
+
+
+def test_bias_mirror_with_the_tail(monkeypatch):
+    monkeypatch.setattr(design, "BIAS_FINGERS", {"P8": 10, "P9": 2, "P10": 6})
+    with pytest.raises(ValueError, match="not both"):
+        design.bias_mirror()
+    monkeypatch.setattr(design, "TAIL_MIRROR_FINGERS", None)
+    mirror = design.bias_mirror()
+    assert mirror.ratio("P9") == pytest.approx(0.2)
     assert mirror.ports == ["VDD", "BIAS", "TAIL", "VBIAS"]
+
+
+def test_tail_mirror_rows(monkeypatch):
+    monkeypatch.setattr(design, "TAIL_MIRROR_FINGERS", {"P11": 3, "P9": 8})
+    assert design.tail_mirror().rows == ["DBBBABABABBBD"]
+    monkeypatch.setattr(design, "TAIL_MIRROR_FINGERS", {"P11": 3, "P9": 1})
+    with pytest.raises(ValueError, match="at least 2"):
+        design.tail_mirror()
+
+
+def test_tail_records():
+    mirror = design.tail_mirror()
+    assert mirror.rows == ["DBBABABABBD"]
+    assert mirror.ratio("P9") == pytest.approx(2)
+    assert mirror.ports == ["VDD", "TAILBIAS", "TAIL"]
+    stack = design.tail_stack()
+    assert stack.rows == ["DBABD"]
+    fingers = {finger.letter: (finger.d, finger.g, finger.s) for finger in stack.fingers()}
+    assert fingers["A"] == ("TAILBIAS", "VBIAS", "STACK") and fingers["B"] == ("STACK", "STACK", "VSS")
 
 
 def test_vbias_diode_record():

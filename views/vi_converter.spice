@@ -1,6 +1,6 @@
 * rendered by blocks/vi_converter/build.py from the records in blocks/vi_converter/design.py
-* mirror P8:P9:P10 = 10:2:6 fingers
-.subckt bias_mirror VDD BIAS TAIL VBIAS
+* mirror P8:P10 = 10:6 fingers
+.subckt bias_mirror VDD BIAS VBIAS
 xdummy0 VDD VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4
 xp8_0 BIAS BIAS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4
 xp8_1 BIAS BIAS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4
@@ -10,8 +10,6 @@ xp8_4 BIAS BIAS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4
 xp10_0 VBIAS BIAS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4
 xp10_1 VBIAS BIAS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4
 xp10_2 VBIAS BIAS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4
-xp9_0 TAIL BIAS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4
-xp9_1 TAIL BIAS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4
 xp10_3 VBIAS BIAS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4
 xp10_4 VBIAS BIAS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4
 xp10_5 VBIAS BIAS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4
@@ -29,10 +27,33 @@ xn6_0 VBIAS VBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.9 l=20
 xdummy1 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.9 l=20
 .ends vbias_diode
 
-.subckt vbias_generator VDD VSS BIAS TAIL VBIAS
-xbias VDD BIAS TAIL VBIAS bias_mirror
+.subckt vbias_generator VDD VSS BIAS VBIAS
+xbias VDD BIAS VBIAS bias_mirror
 xdiode VSS VBIAS vbias_diode
 .ends vbias_generator
+
+* mirror P11:P9 = 3:6 fingers
+.subckt tail_mirror VDD TAILBIAS TAIL
+xdummy0 VDD VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4
+xp9_0 TAIL TAILBIAS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4
+xp9_1 TAIL TAILBIAS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4
+xp11_0 TAILBIAS TAILBIAS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4
+xp9_2 TAIL TAILBIAS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4
+xp11_1 TAILBIAS TAILBIAS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4
+xp9_3 TAIL TAILBIAS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4
+xp11_2 TAILBIAS TAILBIAS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4
+xp9_4 TAIL TAILBIAS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4
+xp9_5 TAIL TAILBIAS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4
+xdummy1 VDD VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4
+.ends tail_mirror
+
+.subckt tail_stack VSS VBIAS TAILBIAS STACK
+xdummy0 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=5
+xn8_0 STACK STACK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=5
+xn7_0 TAILBIAS VBIAS STACK VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=5
+xn8_1 STACK STACK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=5
+xdummy1 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=5
+.ends tail_stack
 
 * pair P1:P2 = 4:4 fingers on tail TAIL
 .subckt input_pair VDD TAIL VIN D1 M X
@@ -96,16 +117,18 @@ xdummy1 VDD VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=5.5
 .ends output_mirror
 
 .subckt core VSS VIN VBIAS D1 G2
-xdummy0 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.39 l=3.5
-xn1_0 D1 VBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.39 l=3.5
-xn2_0 G2 VIN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.39 l=3.5
-xn2_1 G2 VIN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.39 l=3.5
-xn1_1 D1 VBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.39 l=3.5
-xdummy1 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.39 l=3.5
+xdummy0 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.3 l=3.5
+xn1_0 D1 VBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.3 l=3.5
+xn2_0 G2 VIN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.3 l=3.5
+xn2_1 G2 VIN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.3 l=3.5
+xn1_1 D1 VBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.3 l=3.5
+xdummy1 VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.3 l=3.5
 .ends core
 
 .subckt vi_converter VDD VSS VIN IBIAS IOUT
-xgenerator VDD VSS IBIAS TAIL VBIAS vbias_generator
+xgenerator VDD VSS IBIAS VBIAS vbias_generator
+xtail_mirror VDD TAILBIAS TAIL tail_mirror
+xtail_stack VSS VBIAS TAILBIAS STACK tail_stack
 xpair VDD TAIL VIN D1 M X input_pair
 xload VSS M X load_mirror
 xdriver VSS X G1 driver

@@ -26,7 +26,8 @@ WORKERS = os.cpu_count() or 1
 
 
 def cells():
-    return [design.output_mirror(), design.core_array(), generator.GeneratorCell(), design.input_pair(),
+    tail = [design.tail_mirror(), design.tail_stack()] if design.TAIL_MIRROR_FINGERS else []
+    return [design.output_mirror(), design.core_array(), generator.GeneratorCell(), *tail, design.input_pair(),
             design.load_mirror(), design.driver(), design.nulling_device(), design.miller()]
 
 
@@ -80,14 +81,16 @@ def converter_bench(name, span=None, triangle=None):
         half_period=spice.number(period / 2), stop=spice.number(triangle["periods"] * period))
 
 
-def converter_deck(name, corner, netlist=None, span=None, triangle=None):
+def converter_deck(name, corner, netlist=None, span=None, triangle=None, mismatch=False, library=None):
     """A converter bench made whole for a run outside signoff: the kit library at a corner
     record's process, its temperature and supply, and the converter's netlist, by default
-    with the Miller plate scaled to the corner's cap setting."""
+    with the Miller plate scaled to the corner's cap setting. mismatch loads the process's
+    mismatch section, and library names another of the kit's model libraries."""
     if netlist is None:
         netlist = converter.netlist(corner=corner)
     title, _, rest = converter_bench(name, span, triangle).partition("\n")
-    return (f"{title}\n.lib {spice.model_library()} {corner['process']}\n.temp {corner['temp']}\n"
+    section = corner["process"] + ("_mm" if mismatch else "")
+    return (f"{title}\n.lib {spice.model_library(library)} {section}\n.temp {corner['temp']}\n"
             f".param vdd={spice.number(corner['vdd'])}\n{netlist}\n{rest}")
 
 
@@ -194,7 +197,10 @@ def pair_rows(out):
     """Input offset of P1/P2 over mismatch samples at the typical corner, where the kit's
     threshold mismatch sets nearly all of it."""
     corner = design.corner_named("tt")
-    tail = design.IBIAS * design.bias_mirror().ratio("P9")
+    if design.TAIL_MIRROR_FINGERS:
+        tail = design.OPERATING_POINT["tail"]
+    else:
+        tail = design.IBIAS * design.bias_mirror().ratio("P9")
     samples = design.input_pair().characterise(
         out / "characterisation" / "input_pair" / corner["name"], corner=corner["process"], temp=corner["temp"],
         vdd=corner["vdd"], tail_current=tail, common_mode=design.span_points(design.SPAN)["middle"],

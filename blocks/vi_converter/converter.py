@@ -33,14 +33,17 @@ def instances(broken=False, held=False, corner=None):
         first = Instance("bias", design.bias_mirror(), bias)
     else:
         first = Instance("generator", generator.GeneratorCell(), bias)
-    return [first,
+    drain = design.drain_capacitor(corner)
+    tail = ([Instance("tail_mirror", design.tail_mirror()), Instance("tail_stack", design.tail_stack())]
+            if design.TAIL_MIRROR_FINGERS else [])
+    return [first, *tail,
             Instance("pair", design.input_pair(), {"D1": "SENSE"} if broken else {}),
             Instance("load", design.load_mirror()),
             Instance("driver", design.driver()),
             Instance("nulling", design.nulling_device()),
             Instance("miller", design.miller(corner)),
             Instance("output", design.output_mirror()),
-            Instance("core", design.core_array())]
+            Instance("core", design.core_array())] + ([Instance("drain_cap", drain)] if drain else [])
 
 
 def ports(broken=False, held=False):

@@ -11,16 +11,17 @@ from bayline.primitives.mirror import Branch, Mirror
 
 # currents of the chosen point from make study (the loop bench at tt, span top), and
 # the least I1 over the corners and the span (ss 130 C, span bottom), at which the G1
-# pole is lowest. P4's drain is at VIN and IOUT at the middle of the span.
-OPERATING_POINT = {"i1": 98.6e-6, "i2": 7.5e-6, "vin": 1.25, "iout_v": 1.15}
-LEAST_POINT = {"i1": 68.3e-6, "i2": 3.0e-6, "vin": 1.05, "iout_v": 1.15}
+# pole is lowest. P4's drain is at VIN and IOUT at the middle of the span. The tail is
+# the loop bench's at tt, mid-span.
+OPERATING_POINT = {"i1": 93.6e-6, "i2": 12.0e-6, "vin": 1.40, "iout_v": 1.225, "tail": 1.57e-6}
+LEAST_POINT = {"i1": 63.5e-6, "i2": 2.7e-6, "vin": 1.05, "iout_v": 1.225}
 
 LIMITS = Path(__file__).resolve().parents[2] / "signoff" / "vi_converter.limits.toml"
 
 MIRROR_UNIT = Device("pfet_g5v0d10v5", w=5.0, l=5.5)
 
-# starting point of the operating-point study
-SPAN = (1.05, 1.25)
+# the widest span that the span study found the loop, the linearity and the devices to allow
+SPAN = (1.05, 1.40)
 IBIAS = 10e-6
 SUPPLY_RANGE = (3.0, 3.6)
 
@@ -30,17 +31,26 @@ TRANSFER_STEP = 0.005
 TRIANGLE = {"frequency": 1e6, "periods": 3, "step": 1e-9}
 AC_SWEEP = {"points": 50, "start": 1e3, "stop": 1e9}
 
-# N1 and N2 are two fingers each, 2.78/3.5 in all
-CORE_UNIT = Device("nfet_g5v0d10v5", w=1.39, l=3.5)
+# N1 and N2 are two fingers each, 2.6/3.5 in all, which centres Iout at the top of the span
+CORE_UNIT = Device("nfet_g5v0d10v5", w=1.3, l=3.5)
 # P1 and P2 are four fingers each. The combined library bins a 0.5 um finger apart from a
 # 2 um one, and four of them gave 4 % less gm1 than one 2/1 finger, so the finger is 0.6 um
 PAIR_UNIT = Device("pfet_g5v0d10v5", w=0.6, l=1.0)
 LOAD_UNIT = Device("nfet_g5v0d10v5", w=1.0, l=1.0)
 BIAS_UNIT = Device("pfet_g5v0d10v5", w=2.0, l=4.0)
 
-# P8 is the IBIAS diode, P9 the tail of the first stage and P10 the feed of the
-# VBIAS generator
-BIAS_FINGERS = {"P8": 10, "P9": 2, "P10": 6}
+# P8 is the IBIAS diode and P10 the feed of the VBIAS generator. With fingers for P9
+# here, the IBIAS mirror feeds the first stage's tail as well
+BIAS_FINGERS = {"P8": 10, "P9": 0, "P10": 6}
+
+# The tail P9 is fed by N7, whose gate is at VBIAS, over the diode N8, mirrored by P11.
+# N7 sees VBIAS less two thresholds, which rises about threefold from -30 C to 130 C,
+# so the tail and gm1 rise with temperature and the loop's crossover spreads less over
+# the corners. None leaves the tail to the IBIAS mirror.
+TAIL_STACK_UNIT = Device("nfet_g5v0d10v5", w=0.5, l=5.0)
+TAIL_STACK_FINGERS = {"N7": 1, "N8": 2}
+TAIL_MIRROR_UNIT = Device("pfet_g5v0d10v5", w=1.0, l=4.0)
+TAIL_MIRROR_FINGERS = {"P11": 3, "P9": 6}
 
 # VBIAS generator: P10 into a long NMOS diode. At ss 130 C on 3.0 V the diode
 # asks for more than P10 can give, so VBIAS stops short of VDD there
@@ -56,6 +66,8 @@ NULLING_GATE = "VBIAS"
 
 # kit MIM capacitor, about 0.74 pF
 MILLER_PLATE = (19.1, 19.1)
+# MIM capacitor from N1's drain to VSS, none if None
+DRAIN_PLATE = None
 
 # the MIM capacitor at the kit's low and high cap corners against its typical value,
 # measured at 0.3 V with the ll and hh sections of the kit's library. The schematic
@@ -299,13 +311,47 @@ def miller(corner=None):
     return Capacitor("miller", width, length, top="G1", bottom="Z")
 
 
+def drain_capacitor(corner=None):
+    """The capacitor on N1's drain, or None. With a corner record, the plate that gives
+    that corner's capacitance with the typical model."""
+    if DRAIN_PLATE is None:
+        return None
+    width, length = DRAIN_PLATE
+    if corner is not None:
+        factor = MIM_CORNER[corner.get("cap", "typical")] ** 0.5
+        width, length = round(width * factor, 2), round(length * factor, 2)
+    return Capacitor("drain_cap", width, length, top="D1", bottom="VSS")
+
+
 def bias_mirror():
     diode, tail, feed = (BIAS_FINGERS[name] for name in ("P8", "P9", "P10"))
+    if tail and TAIL_MIRROR_FINGERS:
+        raise ValueError("the tail P9 is fed either by the IBIAS mirror or by its own mirror, not both")
     half = "A" * (diode // 2) + "C" * (feed // 2)
     row = "D" + half + "B" * tail + half[::-1] + "A" * (diode % 2) + "C" * (feed % 2) + "D"
-    return Mirror("bias_mirror", BIAS_UNIT, [row],
-                  [[Branch("A", "P8", diode, "BIAS"), Branch("B", "P9", tail, "TAIL"),
-                    Branch("C", "P10", feed, "VBIAS")]])
+    branches = [Branch("A", "P8", diode, "BIAS")] + ([Branch("B", "P9", tail, "TAIL")] if tail else [])
+    return Mirror("bias_mirror", BIAS_UNIT, [row], [branches + [Branch("C", "P10", feed, "VBIAS")]])
+
+
+def tail_mirror():
+    """P11, the diode on N7's drain, with a finger of the tail P9 between each two of its
+    fingers and the rest of P9 at both ends."""
+    diode, tail = TAIL_MIRROR_FINGERS["P11"], TAIL_MIRROR_FINGERS["P9"]
+    outer = tail - (diode - 1)
+    if outer < 0:
+        raise ValueError(f"the tail P9 needs at least {diode - 1} fingers to interleave P11's {diode}")
+    row = "D" + "B" * (outer // 2) + "AB" * (diode - 1) + "A" + "B" * (outer - outer // 2) + "D"
+    return Mirror("tail_mirror", TAIL_MIRROR_UNIT, [row],
+                  [[Branch("A", "P11", diode, "TAILBIAS"), Branch("B", "P9", tail, "TAIL")]])
+
+
+def tail_stack():
+    """N7 with its gate at VBIAS over the diode N8, N8's fingers at both ends."""
+    stacked, diode = TAIL_STACK_FINGERS["N7"], TAIL_STACK_FINGERS["N8"]
+    row = "D" + "B" * (diode // 2) + "A" * stacked + "B" * (diode - diode // 2) + "D"
+    return Array("tail_stack", TAIL_STACK_UNIT, [row],
+                 {"A": Terminal("N7", "TAILBIAS", "VBIAS", "STACK"), "B": Terminal("N8", "STACK", "STACK", "VSS")},
+                 ports=["VSS", "VBIAS", "TAILBIAS", "STACK"])
 
 
 def vbias_diode():

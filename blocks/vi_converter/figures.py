@@ -59,7 +59,8 @@ def line(folder):
 def linearity(folder, period):
     time, columns = read(folder, "linearity")
     found = measure.linearity_error_pct(time, columns["vin_v"], columns["iout"], period, span_of(columns["vin_v"]))
-    return {"lin_err_pct": abs(found["error_pct"]), "lin_delay_ns": 1e9 * found["delay"]}
+    return {"lin_err_pct": abs(found["error_pct"]), "lin_delay_ns": 1e9 * found["delay"],
+            "lin_err_swing_pct": abs(found["swing_error_pct"])}
 
 
 def ac(folder):

@@ -46,11 +46,11 @@ class GeneratorCell:
     wired to the diode on metal 2."""
 
     name = "vbias_generator"
-    ports = ["VDD", "VSS", "BIAS", "TAIL", "VBIAS"]
 
     def __init__(self):
         self.bias = design.bias_mirror()
         self.diode = design.vbias_diode()
+        self.ports = ["VDD", "VSS", "BIAS"] + (["TAIL"] if "TAIL" in self.bias.ports else []) + ["VBIAS"]
         nets = set(self.bias.ports) | set(self.diode.ports)
         if nets != set(self.ports):
             raise ValueError(f"{self.name}: its parts have the nets {sorted(nets)}, not {self.ports}")

@@ -12,7 +12,7 @@ from blocks.vi_converter import converter, design
 STUDY = Path(__file__).parent / "templates" / "study"
 
 FORMS = ("open", "closed", "op")
-OPEN_FIGURES = ["gm1", "gm3", "gm4", "gm5", "gn1", "nulling_ohm", "miller", "i1", "vin_v", "vbias_v", "idd", "g2_v",
+OPEN_FIGURES = ["gm1", "gm3", "gm4", "gm5", "gn1", "nulling_ohm", "miller", "i1", "itail", "vin_v", "vbias_v", "idd", "g2_v",
                 "g1_x_v", "cg1", "cx", "g1_pole", "cm", "mirror_pole"]
 CLOSED_FIGURES = ["iout"]
 OP_FIGURES = ["iout", "idd", "vbias_v", "g1_x_v"]
@@ -34,16 +34,17 @@ class LoopError(RuntimeError):
     pass
 
 
-def deck(form, corner, vin, span, vbias=None, mismatch=False, diffusion=None):
+def deck(form, corner, vin, span, vbias=None, mismatch=False, diffusion=None, library=None):
     """The loop bench on the converter's schematic at a corner record, with the
-    generator's VBIAS or with VBIAS held ideally at vbias (V)."""
+    generator's VBIAS or with VBIAS held ideally at vbias (V), and the kit's combined
+    models unless library names another."""
     if form not in FORMS:
         raise LoopError(f"unknown form {form!r}: expected one of {', '.join(FORMS)}")
     held = vbias is not None
     netlist = converter.netlist(diffusion=diffusion, broken=form == "open", held=held, corner=corner)
     return spice.environment(STUDY).get_template("loop.sp").render(
         form=form, corner=corner, vin=vin, ibias=design.IBIAS, vbias=vbias, mismatch=mismatch,
-        iout_v=design.span_points(span)["middle"], library=spice.model_library(),
+        iout_v=design.span_points(span)["middle"], library=spice.model_library(library),
         netlist=netlist, members=converter.members(held), **SWEEP.get(form, {}))
 
 
@@ -79,7 +80,7 @@ def folder(out, corner, label, form):
     return Path(out) / corner["name"] / label / form
 
 
-def simulate(span, out, workers=MOST_WORKERS, corners=None, labels=None, vbias=None, diffusion=None):
+def simulate(span, out, workers=MOST_WORKERS, corners=None, labels=None, vbias=None, diffusion=None, library=None):
     """Loop gain and closed-loop transfer at each case. vbias, a function of the
     corner record, holds VBIAS ideally in place of the generator."""
     if not 1 <= workers <= MOST_WORKERS:
@@ -89,7 +90,8 @@ def simulate(span, out, workers=MOST_WORKERS, corners=None, labels=None, vbias=N
     for corner, label, vin in chosen:
         held = vbias(corner) if vbias else None
         for form, names in (("open", OPEN_FIGURES), ("closed", CLOSED_FIGURES)):
-            jobs.append((deck(form, corner, vin, span, held, diffusion=diffusion), folder(out, corner, label, form),
+            jobs.append((deck(form, corner, vin, span, held, diffusion=diffusion, library=library),
+                         folder(out, corner, label, form),
                          names, 1))
     results = spice.run_many(jobs, workers=workers)
 

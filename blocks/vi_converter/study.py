@@ -32,6 +32,11 @@ START = {"CORE_UNIT": Device(NFET, w=0.905, l=3.5), "P3_FINGERS": 2,
          "BIAS_FINGERS": {"P8": 9, "P9": 1, "P10": 4}, "NULLING_UNIT": Device(NFET, w=1.0, l=1.0),
          "NULLING_GATE": "VDD", "MILLER_PLATE": (17.9, 17.9)}
 
+# the point chosen at the plan's preliminary span, with a fixed 2 uA tail, before the span
+# study widened it. The starting cases, the generator candidates and the trades run at it.
+PREVIOUS = {"SPAN": (1.05, 1.25), "CORE_UNIT": Device(NFET, w=1.39, l=3.5),
+            "BIAS_FINGERS": {"P8": 10, "P9": 2, "P10": 6}, "TAIL_MIRROR_FINGERS": None}
+
 # junction check: 0.5 um of diffusion on each side of every finger, more than the drawn
 # cells give a finger
 DIFFUSION = 0.5
@@ -350,15 +355,18 @@ def corner_table(rows, supply, out, workers):
     lines = []
     header = (f"{'corner':<8} {'VBIAS':>5} {'vdsat':>6} {'margin':>6} {'gN1 uS':>6} {'gm4/gN1':>7}"
               f" {'fc bot':>6} {'PM bot':>6} {'fc top':>6} {'PM top':>6} {'f3db bot':>8} {'N2 drain':>8}"
-              f" {'Iout bot':>8} {'Iout top':>8} {'G eq5':>5} {'G sim':>5} {'Ires eq5':>8} {'Ires sim':>8}"
+              f" {'Iout bot':>8} {'Iout top':>8} {'swing':>6} {'G eq5':>5} {'G sim':>5} {'Ires eq5':>8} {'Ires sim':>8}"
               f" {'DC err %':>8} {'IDD 3.6':>7} {'fc/G1':>5} {'Rnull k':>7}")
     lines.append(header)
     for corner in design.corners():
         name = corner["name"]
         by_point = {row["point"]: row for row in rows if row["corner"] == name}
         bottom, top = by_point["bottom"], by_point["top"]
+        # k and Vth come from the device table's unit, so the previous point's N1 and N2
+        # take them per square
         device = design.device_figures(name)
-        equation = design.transfer(name)
+        equation = design.core_transfer(device["k"], device["vth"], vbias[name],
+                                        design.core_fingers() * design.CORE_UNIT.w / design.CORE_UNIT.l)
         g_sim, ires_sim = fit_line(by_point.values())
         drain = top["g2_v"] - (design.SPAN[1] - device["vth_cc"])
         lines.append(
@@ -366,7 +374,7 @@ def corner_table(rows, supply, out, workers):
             f" {top['gn1'] * 1e6:6.2f} {top['gm4'] / top['gn1']:7.2f}"
             f" {bottom['crossover_hz'] / 1e6:6.2f} {bottom['margin_deg']:6.1f}"
             f" {top['crossover_hz'] / 1e6:6.2f} {top['margin_deg']:6.1f} {bottom['f3db_hz'] / 1e6:8.2f}"
-            f" {drain:+8.3f} {bottom['iout'] * 1e6:8.1f} {top['iout'] * 1e6:8.1f}"
+            f" {drain:+8.3f} {bottom['iout'] * 1e6:8.1f} {top['iout'] * 1e6:8.1f} {(top['iout'] - bottom['iout']) * 1e6:6.1f}"
             f" {equation['g'] * 1e6:5.1f} {g_sim * 1e6:5.1f} {equation['ires'] * 1e6:8.2f} {ires_sim * 1e6:8.2f}"
             f" {forced[name]['dc_error_pct']:8.3f} {supply[(name, 1)]['idd'] * 1e6:7.1f}"
             f" {max(row['crossover_hz'] / row['g1_pole'] for row in by_point.values()):5.2f}"
@@ -385,13 +393,18 @@ def main(argv=None):
     out, workers = Path(args.out), args.workers
     sections = []
     try:
-        rows = first_cases(out, workers)
-        sections.append(("starting point, -30 C span tops and 130 C span bottoms", loop.table(rows)))
-        _, text = candidates_table(out, workers)
-        sections.append(("vbias generator candidates: VBIAS (V) at each corner, Iout top spread, "
-                         "headroom at ss_hot", text))
-        chosen, text = variants(out, workers)
-        sections.append(("compensation and supply trades, 21 cases each", text))
+        with changed(PREVIOUS):
+            rows = first_cases(out, workers)
+            sections.append(("starting point, -30 C span tops and 130 C span bottoms", loop.table(rows)))
+            _, text = candidates_table(out, workers)
+            sections.append(("vbias generator candidates: VBIAS (V) at each corner, Iout top spread, "
+                             "headroom at ss_hot", text))
+            previous, text = variants(out, workers)
+            sections.append(("compensation and supply trades at the previous point, 21 cases each", text))
+            supply = op_rows(out / "previous" / "supply", design.corners(), vdd=SUPPLY_VDD, workers=workers)
+            sections.append(("previous point, span 1.05 V to 1.25 V, at every corner",
+                             corner_table(previous, supply, out / "previous", workers)))
+        chosen = loop.simulate(design.SPAN, out / "chosen", workers)
         sections.append(("chosen point, loop at every corner and span point", loop.table(chosen)))
         supply = op_rows(out / "supply", design.corners(), vdd=SUPPLY_VDD, workers=workers)
         sections.append(("chosen point at every corner", corner_table(chosen, supply, out, workers)))

@@ -4,6 +4,7 @@
 {% macro total(device, parameter) %}
 {% for path, subcircuit in members[device] %}@m.xdut.{{ path }}.m{{ subcircuit }}[{{ parameter }}]{{ " + " if not loop.last }}{% endfor %}
 {% endmacro %}
+{% macro first(device, parameter) %}@m.xdut.{{ members[device][0][0] }}.m{{ members[device][0][1] }}[{{ parameter }}]{% endmacro %}
 {% import "inject.sp" as inject %}
 {% set held = vbias is not none %}
 
@@ -40,6 +41,7 @@ let gn1 = {{ total("N1", "gds") }}
 let nulling_ohm = 1 / ({{ total("NULLING", "gds") }})
 let miller = @c.xdut.xmiller.x1.c1[capacitance]
 let i1 = {{ total("N1", "id") }}
+let itail = abs({{ total("P9", "id") }})
 let vin_v = v(vin)
 let vbias_v = v({{ vbias_node }})
 let idd = -i(vdd)
@@ -53,7 +55,7 @@ let g1_pole = (gm3 + gm5) * miller / (2 * pi * (cx * cg1 + miller * (cx + cg1)))
 * the pole of the N3/N4 mirror at the diode's drain
 let cm = {{ total("N3", "cgg") }} + {{ total("N4", "cgg") }} + {{ total("N3", "cdd") }} + {{ total("P1", "cdd") }}
 let mirror_pole = ({{ total("N3", "gm") }}) / (2 * pi * cm)
-print gm1 gm3 gm4 gm5 gn1 nulling_ohm miller i1 vin_v vbias_v idd g2_v g1_x_v cg1 cx g1_pole cm mirror_pole
+print gm1 gm3 gm4 gm5 gn1 nulling_ohm miller i1 itail vin_v vbias_v idd g2_v g1_x_v cg1 cx g1_pole cm mirror_pole
 
 {{ inject.loop_gain("v1", "sense", "loop_gain.data", points, start, stop) -}}
 
@@ -77,7 +79,12 @@ let iout = i(viout)
 let idd = -i(vdd)
 let vbias_v = v({{ vbias_node }})
 let g1_x_v = v(xdut.g1) - v(xdut.x)
-print iout idd vbias_v g1_x_v
+* saturation margins of the tail and the pair, and N2's overdrive
+let tail_margin = abs({{ first("P9", "vds") }}) - abs({{ first("P9", "vdsat") }})
+let p1_margin = abs({{ first("P1", "vds") }}) - abs({{ first("P1", "vdsat") }})
+let p2_margin = abs({{ first("P2", "vds") }}) - abs({{ first("P2", "vdsat") }})
+let n2_overdrive = {{ first("N2", "vgs") }} - {{ first("N2", "vth") }}
+print iout idd vbias_v g1_x_v tail_margin p1_margin p2_margin n2_overdrive
 {% endif %}
 .endc
 .end

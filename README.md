@@ -22,11 +22,18 @@ The two schematic benches of `make test` also run alone:
     make loop      # loop gain, poles and closed-loop bandwidth at seven corners and three span points
     make startup   # the converter from a 10 us supply ramp at ss -30 C and ff 130 C
 
-`make loop SPAN="1.05 1.35"` runs the loop bench over another span. Two
+`make loop SPAN="1.05 1.35"` runs the loop bench over another span. Three
 schematic studies run outside `make test`:
 
     make study WORKERS=8         # the operating-point study of doc/design_study.rst, about 10 minutes
+    make span WORKERS=8          # the span sweep of doc/design_study.rst, about 25 minutes
     make core                    # Ires and G of equation (5) against the simulated core at seven corners
+
+`make span SPANS="1.05-1.40"` runs chosen spans, each with N1 and N2 re-centred.
+`python3 -m blocks.vi_converter.span 1.05-1.40 --robustness` adds the loop
+with junctions on every finger and under 30 mismatch samples, `--attempts`
+runs the recorded design changes at a span, and `--library ngspice --width W`
+runs the kit's other model library at a fixed N1 and N2 finger width.
 
 `WORKERS=N` sets how many ngspice runs go at once, each on one thread, and
 is the machine's core count unless given.
@@ -68,7 +75,7 @@ failing item is listed in signoff/pending, which `make test` prints.
 |---|---|
 | `bayline/` | the library: `tech` (layout rules), `magic` (Tcl writer), `layout` (geometry), `spice` (templates and the ngspice runner), `measure` (figures from simulation data), `primitives/` |
 | `bayline/templates/` | Jinja2 SPICE templates, a subcircuit and a bench for each primitive |
-| `blocks/vi_converter/` | `design.py` (records, operating point, Ires and G), `generator.py` (the VBIAS generator's cell and decks), `converter.py` (the converter's schematic), `build.py` (netlists, benches, layouts and the characterisation tables into build/), `figures.py` (the sign-off benches' figures), `check.py` (the design check), `loop.py` and `startup.py` (schematic benches), `study.py` and `core.py` (schematic studies) |
+| `blocks/vi_converter/` | `design.py` (records, operating point, Ires and G), `generator.py` (the VBIAS generator's cell and decks), `converter.py` (the converter's schematic), `build.py` (netlists, benches, layouts and the characterisation tables into build/), `figures.py` (the sign-off benches' figures), `check.py` (the design check), `loop.py` and `startup.py` (schematic benches), `study.py`, `span.py` and `core.py` (schematic studies) |
 | `benches/` | sign-off decks, rendered from `blocks/vi_converter/templates/` and committed by `make views` |
 | `views/` | rendered netlists of the cells and the converter, the VBIAS, device, Miller capacitor and input pair tables, committed, each naming its generator |
 | `signoff/` | configuration, the locked limits and the pending list |
