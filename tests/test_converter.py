@@ -128,3 +128,15 @@ def test_member_paths_name_placed_fingers(netlist):
             assert instance(netlist[cell][1], parts[-1])[5] == model
     assert [len(members[name]) for name in ("P1", "P2", "N5", "N1", "P4", "NULLING")] == [4, 4, 2, 2, 4, 1]
     assert members["MILLER"] == [("xmiller.x1", converter.MIM)]
+
+
+def test_drain_plate_scales_like_the_miller_plate(monkeypatch):
+    assert design.drain_capacitor() is None
+    monkeypatch.setattr(design, "DRAIN_PLATE", (5.0, 5.0))
+    corner = design.corner_named("ff_cold")
+    ports, (line,) = subcircuits(converter.netlist(corner=corner))["drain_cap"]
+    assert ports == ["D1", "VSS"]
+    # 5 um x sqrt(0.8807) at the low cap corner
+    assert line.split()[4:] == ["w=4.69", "l=4.69"]
+    with pytest.raises(ValueError, match="cap setting"):
+        design.drain_capacitor(dict(corner, cap="garbled"))

@@ -80,13 +80,14 @@ MIM_SECTION = {"typical": "tt", "low": "ll", "high": "hh"}
 MILLER_COLUMNS = ["corner", "point", "section", "g1_x_v", "c_pf", "c_bench_pf"]
 
 
-def miller_plate(corner):
-    """W and L (um) of a typical-model plate with the Miller capacitance of a corner record."""
+def miller_plate(corner, plate=None):
+    """W and L (um) of a typical-model plate with the capacitance of the Miller plate, or
+    of another plate, at a corner record."""
     try:
         factor = MIM_CORNER[corner.get("cap", "typical")]
     except KeyError:
         raise ValueError(f"unknown cap setting {corner.get('cap')!r} at {corner.get('name')}") from None
-    width, length = MILLER_PLATE
+    width, length = plate or MILLER_PLATE
     return round(width * factor ** 0.5, 2), round(length * factor ** 0.5, 2)
 
 
@@ -316,10 +317,7 @@ def drain_capacitor(corner=None):
     that corner's capacitance with the typical model."""
     if DRAIN_PLATE is None:
         return None
-    width, length = DRAIN_PLATE
-    if corner is not None:
-        factor = MIM_CORNER[corner.get("cap", "typical")] ** 0.5
-        width, length = round(width * factor, 2), round(length * factor, 2)
+    width, length = DRAIN_PLATE if corner is None else miller_plate(corner, DRAIN_PLATE)
     return Capacitor("drain_cap", width, length, top="D1", bottom="VSS")
 
 

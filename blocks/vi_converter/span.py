@@ -6,7 +6,7 @@ from pathlib import Path
 from bayline import measure, spice
 from bayline.primitives.device import Device
 from blocks.vi_converter import build, design, figures, loop
-from blocks.vi_converter.study import StudyError, changed, folder_name, statistics
+from blocks.vi_converter.study import HEADROOM, StudyError, changed, folder_name, statistics
 
 # conditions that a span must hold at its re-centred point, on the schematic
 LINEARITY_PCT = 0.8
@@ -17,7 +17,6 @@ INVERSION = 0.15
 MISMATCH_CORNER = "ff_cold"
 SATURATION_CORNER = "ss_cold"
 SAMPLES = 30
-HEADROOM = 0.2
 
 # Iout at the top is centred on the geometric mean of the window
 WINDOW = (70e-6, 130e-6)
