@@ -17,6 +17,15 @@ A fresh clone needs two commands:
                 # the wire RC check, the loop and start-up benches on the converter's schematic,
                 # then prints signoff/pending
 
+The first `make` creates a virtual environment in `.venv` inside the clone,
+with the `python3` found first on PATH (3.11 or later, with its venv module),
+and installs into it from PyPI the package in editable mode, its requirements
+(Jinja2, NumPy and KLayout's Python module) and its test extra (pytest). The
+environment is made again when pyproject.toml changes, and every target puts
+`.venv/bin` first on PATH, so that signoff's post commands run with it.
+Nothing is installed outside the clone. The tools below and the kit are not
+installed by `make`, and must be on PATH with PDK_ROOT set.
+
 The two schematic benches of `make test` also run alone:
 
     make loop      # loop gain, poles and closed-loop bandwidth at seven corners and three span points
@@ -51,8 +60,8 @@ under VDD, and it prints G and Ires of the transfer bench against equation (5).
 `make layouts` writes. Every built cell must be listed with its body nets in
 rules/cells.toml.
 
-`.ci/run` creates a virtual environment in the clone, installs the package with
-its test extra into it and calls `make test`.
+`.ci/run` installs Debian's python3-venv where python3 lacks its venv module,
+and calls `make test`.
 
 ## Tools
 
