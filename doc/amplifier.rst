@@ -2,21 +2,20 @@ Amplifier and loop
 ==================
 
 The amplifier forces N1's drain (D1) to VIN. The first stage is the PMOS pair
-P1/P2 on a 2 µA tail from P9, with P1 at VIN, P2 at D1 and the NMOS mirror
-N3/N4 as its load. Its output X drives N5, whose drain is the gate node G1 of
-the output mirror's P3 to P5. A MIM Miller capacitor from G1 in series with a
-triode NMOS nulling device to X compensates the loop. Every part is drawn by
-the library's own primitives, and the whole converter is rendered as one
-schematic, views/vi_converter.spice.
+P1/P2 with P1 at VIN, P2 at D1 and the NMOS mirror N3/N4 as its load. Its
+tail P9 copies the current of N7, whose gate is at VBIAS, over the diode N8
+through P11 (Core and generator cells, Tail), so it rises with temperature.
+At the span top it carries 0.47 µA at ss −30 °C, 1.56 µA at tt and 3.75 µA at
+ff 130 °C. The first stage's output X drives N5, whose drain is the gate node G1
+of the output mirror's P3 to P5. A MIM Miller capacitor from G1 in series
+with a triode NMOS nulling device to X compensates the loop. Every part is
+drawn by the library's own primitives, and the whole converter is rendered as
+one schematic, views/vi_converter.spice.
 
-Every loop, start-up and capacitor figure in this document comes from
-``make loop``, ``make startup`` and ``make characterisation`` on the commit
-that adds this document, unless another run is named. Those runs were made
-over the 1.05 V to 1.25 V span with N1 and N2 at 1.39/3.5 and a fixed 2 µA
-tail. The span study then widened the span to 1.05 V to 1.40 V and fed the
-tail from N7 and N8 through P11 and P9 (Core and generator cells, Tail), so
-that it rises with temperature. The loop at that point is given in the
-operating-point study (Input span).
+The loop, tail, start-up and capacitor figures in this document are those of
+the chosen point, over the 1.05 V to 1.40 V span with N1 and N2 at 1.30/3.5.
+They come from ``make loop`` and ``make startup`` at commit 3343797 and from
+views/miller.csv, unless another run is named.
 
 Cells
 -----
@@ -62,11 +61,12 @@ Cells
      - none
 
 P8, the IBIAS diode, sits in the bias mirror of the vbias_generator cell, and
-the tail P9 in the tail_mirror cell (Core and generator cells). The sizes and areas are the
-bounding boxes of the GDS files that ``make layouts`` writes and the
-``area_um2`` figures of ``signoff run``, in which every cell above passes
-DRC, LVS and extraction. The Miller capacitor uses metal 3 and metal 4
-alone, so that the converter's layout can place it over the output mirror.
+the tail P9 in the tail_mirror cell (Core and generator cells). The sizes
+and areas are the bounding boxes of the GDS files that ``make layouts``
+writes and the ``area_um2`` figures of the signoff run of commit 3343797, in
+which every cell above passes DRC, LVS and extraction. The Miller capacitor
+uses metal 3 and metal 4 alone, so that the converter's layout can place it
+over the output mirror.
 The ring rule holds every cell with devices to its body net, and
 ``rules/cells.toml`` declares the capacitor as a cell with no devices
 (Guard-ring rule).
@@ -89,7 +89,7 @@ The ring rule holds every cell with devices to its body net, and
    * - D1
      - the drains of N1 and P4, the gate of P2
    * - VBIAS
-     - the generator's output, the gates of N1 and of the nulling device
+     - the generator's output, the gates of N1, N7 and the nulling device
 
 Converter schematic
 -------------------
@@ -114,41 +114,44 @@ Sizing
 ------
 
 The study chose P1/P2 at 2/1, N5 at 20/1 and a 3/1 nulling device. Drawn as
-primitives, these changed as follows.
+primitives, these changed as follows. The changes were made and measured with
+the loop bench at the first choice (span 1.05 V to 1.25 V, N1 and N2 at
+1.39/3.5, a fixed 2 µA tail), and the figures in this list belong to it.
 
 * **Pair.** Four fingers of 0.5/1 gave 4 % less gm1 than one 2/1 finger in
   the kit's combined library, because 0.5 µm and 2 µm fall in different
-  width bins there. The least closed-loop bandwidth (tt 130 °C, span bottom)
-  then fell to 5.72 MHz, under the 6 MHz that the budget asks of the
-  schematic. A 0.6 µm finger restores gm1 to within 2 % of the study's at
-  the hot span bottoms (10.58 µS against 10.35 µS at tt 130 °C) and raises
-  it by 4.3 % at ff −30 °C, span top. P2's gate, 2.4 µm² in all, adds
-  3.3 fF to D1.
+  width bins there, and the least closed-loop bandwidth fell to 5.72 MHz. A
+  0.6 µm finger brought gm1 to within 2 % of the one-finger value at the hot
+  span bottoms. P2's gate, 2.4 µm² in all, adds 3.3 fF to D1.
 * **N5.** Four fingers of 5/1 lost 5 % of gm5 and 2° at ff −30 °C, span top.
   Two fingers of 10/1 stay within 2 % of one 20/1 finger.
-* **Nulling device.** With the wider pair the 3/1 device kept 64.4° at
-  ff −30 °C, span top, and 58.3° with 0.5 µm of diffusion on every finger.
-  A 2.8/1 device, 3.9 kΩ to 10.0 kΩ over the corners, gives 67.0° and
-  60.8°, with the least bandwidth at 6.16 MHz.
+* **Nulling device.** With the wider pair the 3/1 device kept 58.3° at
+  ff −30 °C, span top with 0.5 µm of diffusion on every finger, and a 2.8/1
+  device 60.8°.
 
-A 0.2 pF MIM capacitor from VBIAS to VSS was tried and taken out again. The
-generator's 0.9/20 diode leaves VBIAS at about 100 kΩ, and N1's gate-drain
-capacitance and the nulling device's gate couple D1 and X into it. The
-capacitor removed that load from D1 and so raised the crossover at the
-−30 °C span tops to 50 MHz to 58 MHz, but it added no margin and cost 2° to
-7° in the checks with diffusion and with the kit's second library (review
-cases Y1 to Y3 in the design review table).
+At the chosen point the 2.8/1 device measures 3.83 kΩ (ff 130 °C, span
+bottom) to 9.74 kΩ (ss −30 °C, span top) in the loop bench.
+
+A 0.2 pF MIM capacitor from VBIAS to VSS was tried at the first choice and
+taken out again. The generator's 0.9/20 diode leaves VBIAS at about 100 kΩ,
+and N1's gate-drain capacitance and the nulling device's gate couple D1 and X
+into it. The capacitor raised the crossover at the −30 °C span tops, but it
+added no margin and cost 2° to 7° in the checks with diffusion and with the
+kit's second library (review cases Y1 to Y3 in the design review table).
 
 The pair and N3/N4 are sized for gm1 and for the poles of D1 and of the
 N3/N4 mirror, not for offset. The mirror pole, gm(N3) over the gate
 capacitance of N3 and N4 and the drain capacitance of N3 and P1, lies at
-393 MHz to 617 MHz. tests/test_loop_bench.py holds that estimate, without
-P1, within 15 % of the pole of the diode node's impedance in an AC run
-(618 MHz against 567 MHz at ff −30 °C and 1 µA). The offset over 30 samples at tt (views/input_pair.csv,
-the pair's bench with a 2 µA tail and the gates at 1.15 V) has a mean of
-+0.94 mV and a sigma of 10.47 mV, against 10.95 mV from √2 × 12 mV·µm over
-the root of each device's 2.4 µm² of gate. The offset moves Ires and G by a
-constant and adds no linearity error.
+198 MHz (ss −30 °C, span top) to 621 MHz (ff 130 °C, span bottom), and the
+crossover reaches at most 0.106 of it. tests/test_loop_bench.py holds that
+estimate, without P1, within 15 % of the pole of the diode node's impedance
+in an AC run (618 MHz against 567 MHz at ff −30 °C and 1 µA, the test's
+cases run once at commit 3343797). The offset over 30 samples at tt
+(views/input_pair.csv, the pair's bench with the 1.57 µA tail of tt,
+mid-span, and the gates at 1.225 V) has a mean of +0.925 mV and a sigma of
+10.46 mV, against 10.95 mV from √2 × 12 mV·µm over the root of each device's
+2.4 µm² of gate. The offset moves Ires and G by a constant and adds no
+linearity error.
 
 Loop bench
 ----------
@@ -157,18 +160,18 @@ Loop bench
 converter's schematic at the seven corners and at the bottom, middle and top
 of the span, each case in its own run folder (build/loop/<corner>/<point>).
 The supply is the corner's VDD, IBIAS is an ideal 10 µA sink, VIN an ideal
-source and IOUT is held at the middle of the span. The open form breaks the
-loop between D1 and P2's gate and measures the return ratio by Middlebrook's
-double injection. A third AC run of the same deck grounds G1 through a 1 F
-capacitor, which is 1e-30 F during the first two runs, and drives a current
-into D1, so that D1's impedance is taken with P4 idle and P2's gate on the
-node. That impedance is no single pole, because the load through VBIAS and
+source and IOUT is held at the middle of the span (1.225 V). The open form
+breaks the loop between D1 and P2's gate and measures the return ratio by
+Middlebrook's double injection. A third AC run of the same deck grounds G1
+through a 1 F capacitor, which is 1e-30 F during the first two runs, and
+drives a current into D1, so that D1's impedance is taken with P4 idle and
+P2's gate on the node. That impedance is no single pole, because the load through VBIAS and
 through P2 changes with frequency, so N1's drain pole is taken as the single
 pole that lags as much as D1's impedance does at the crossover. Holding the
-crossover to half of it holds that lag to 26.6°. The closed form reads Iout/VIN. The command prints a line for each
-case and exits 1 unless every case has at least 55° of phase margin and the
-fastest case crosses over at no more than half of the split G1 pole and of
-N1's drain pole.
+crossover to half of it holds that lag to 26.6°. The closed form reads
+Iout/VIN. The command prints a line for each case and exits 1 unless every
+case has at least 55° of phase margin and the fastest case crosses over at no
+more than half of the split G1 pole and of N1's drain pole.
 
 .. list-table::
    :header-rows: 1
@@ -193,15 +196,16 @@ N1's drain pole.
      - gm(N3) over the gate capacitance of N3 and N4 and the drain
        capacitance of N3 and P1
 
-tests/test_loop_bench.py runs the fastest case and measures D1's impedance
-again in a deck of its own, where G1 is held by a source at the voltage of the
-closed loop's operating point. The two lags at the crossover agree within
-0.05°. The same file holds the G1 pole estimate with P3 alone on G1 against
-the pole of G1's impedance in an AC run, within 15 %. D1's pole is measured
-rather than estimated from the op-point capacitances of the kit's model,
-which sum to 4.6 fF with P2's gate at ff −30 °C, span top, while the load
-through VBIAS makes the node lag as a pole at about 90 MHz would, about
-17 fF on its 10 µS.
+tests/test_loop_bench.py runs ss −30 °C, span top and measures D1's
+impedance again in a deck of its own, where G1 is held by a source at the
+voltage of the closed loop's operating point, and requires the two lags at
+the crossover to agree within 0.05°. The same file holds the G1 pole
+estimate with P3 alone on G1 against the pole of G1's impedance in an AC run,
+within 15 %. D1's pole is measured rather than estimated from the op-point
+capacitances of the kit's model, which leave out the load that VBIAS puts on
+D1 through N1's gate. At ff −30 °C, span top D1 lags by
+26.5° at the crossover, as a single pole at 65.8 MHz would, about 13 fF on
+N1's 5.3 µS.
 
 .. list-table::
    :header-rows: 1
@@ -216,190 +220,190 @@ through VBIAS makes the node lag as a pole at about 90 MHz would, about
      - fc / D1 pole
    * - tt
      - bottom
-     - 8.31
-     - 77.6°
-     - 24.6
-     - 12.78
-     - 0.095
-     - 0.125
+     - 7.50
+     - 78.1°
+     - 25.0
+     - 11.58
+     - 0.090
+     - 0.112
    * - tt
      - middle
-     - 10.95
-     - 74.0°
-     - 22.0
-     - 18.48
-     - 0.123
-     - 0.170
-   * - tt
-     - top
-     - 14.81
-     - 69.3°
-     - 19.0
-     - 25.75
-     - 0.164
-     - 0.222
-   * - tt −30 °C
-     - bottom
-     - 17.25
-     - 85.2°
-     - 13.7
-     - 19.65
-     - 0.161
-     - 0.241
-   * - tt −30 °C
-     - middle
-     - 26.16
-     - 84.0°
-     - 10.5
-     - 26.66
-     - 0.241
-     - 0.318
-   * - tt −30 °C
-     - top
-     - 41.19
-     - 78.2°
-     - 7.7
-     - 31.97
-     - 0.377
-     - 0.437
-   * - tt 130 °C
-     - bottom
-     - 4.37
-     - 80.4°
-     - 23.4
-     - 6.16
-     - 0.071
-     - 0.043
-   * - tt 130 °C
-     - middle
-     - 5.16
-     - 78.8°
-     - 22.4
-     - 7.91
-     - 0.081
-     - 0.056
-   * - tt 130 °C
-     - top
-     - 6.17
-     - 76.7°
-     - 21.1
-     - 10.37
-     - 0.095
-     - 0.073
-   * - ss −30 °C
-     - bottom
-     - 15.34
-     - 93.8°
-     - 12.0
-     - 15.27
-     - 0.146
-     - 0.221
-   * - ss −30 °C
-     - middle
-     - 24.89
-     - 94.9°
-     - 8.8
-     - 21.88
-     - 0.235
-     - 0.299
-   * - ss −30 °C
-     - top
-     - 46.80
-     - 85.6°
-     - 6.0
-     - 27.14
-     - 0.439
-     - 0.447
-   * - ss 130 °C
-     - bottom
-     - 4.48
-     - 80.5°
-     - 23.2
-     - 6.40
-     - 0.081
-     - 0.033
-   * - ss 130 °C
-     - middle
-     - 5.49
-     - 78.6°
-     - 21.9
-     - 8.67
-     - 0.097
-     - 0.045
-   * - ss 130 °C
-     - top
-     - 6.88
-     - 75.8°
+     - 12.44
+     - 71.0°
      - 20.1
-     - 11.98
-     - 0.118
-     - 0.062
+     - 22.09
+     - 0.145
+     - 0.193
+   * - tt
+     - top
+     - 21.15
+     - 59.9°
+     - 14.5
+     - 35.40
+     - 0.242
+     - 0.299
+   * - tt −30 °C
+     - bottom
+     - 8.19
+     - 83.9°
+     - 21.0
+     - 12.26
+     - 0.080
+     - 0.153
+   * - tt −30 °C
+     - middle
+     - 15.43
+     - 79.7°
+     - 15.4
+     - 25.95
+     - 0.148
+     - 0.275
+   * - tt −30 °C
+     - top
+     - 24.82
+     - 73.2°
+     - 11.8
+     - 38.66
+     - 0.236
+     - 0.426
+   * - tt 130 °C
+     - bottom
+     - 5.97
+     - 76.5°
+     - 20.3
+     - 9.05
+     - 0.101
+     - 0.057
+   * - tt 130 °C
+     - middle
+     - 8.04
+     - 72.5°
+     - 18.3
+     - 13.74
+     - 0.130
+     - 0.088
+   * - tt 130 °C
+     - top
+     - 11.39
+     - 65.9°
+     - 15.4
+     - 20.83
+     - 0.178
+     - 0.132
+   * - ss −30 °C
+     - bottom
+     - 5.75
+     - 88.5°
+     - 21.3
+     - 8.17
+     - 0.057
+     - 0.112
+   * - ss −30 °C
+     - middle
+     - 11.09
+     - 87.1°
+     - 15.7
+     - 20.89
+     - 0.109
+     - 0.222
+   * - ss −30 °C
+     - top
+     - 18.25
+     - 84.2°
+     - 12.2
+     - 33.38
+     - 0.178
+     - 0.354
+   * - ss 130 °C
+     - bottom
+     - 4.64
+     - 79.4°
+     - 22.0
+     - 6.74
+     - 0.088
+     - 0.034
+   * - ss 130 °C
+     - middle
+     - 6.74
+     - 75.1°
+     - 19.4
+     - 11.56
+     - 0.122
+     - 0.059
+   * - ss 130 °C
+     - top
+     - 10.48
+     - 66.8°
+     - 15.5
+     - 19.33
+     - 0.185
+     - 0.108
    * - ff −30 °C
      - bottom
-     - 19.98
-     - 77.9°
-     - 14.9
-     - 24.95
-     - 0.183
-     - 0.262
+     - 11.40
+     - 78.7°
+     - 20.4
+     - 17.46
+     - 0.109
+     - 0.196
    * - ff −30 °C
      - middle
-     - 29.35
-     - 74.2°
-     - 11.6
-     - 32.53
-     - 0.266
-     - 0.341
+     - 21.04
+     - 71.8°
+     - 14.7
+     - 32.08
+     - 0.198
+     - 0.323
    * - ff −30 °C
      - top
-     - 42.78
-     - 67.0°
-     - 8.8
-     - 37.84
-     - 0.385
-     - 0.461
+     - 32.83
+     - 61.1°
+     - 10.9
+     - 45.50
+     - 0.306
+     - 0.499
    * - ff 130 °C
      - bottom
-     - 4.99
-     - 78.5°
-     - 22.5
-     - 7.42
-     - 0.078
-     - 0.066
+     - 7.49
+     - 73.1°
+     - 18.7
+     - 12.22
+     - 0.122
+     - 0.088
    * - ff 130 °C
      - middle
-     - 5.86
-     - 76.6°
-     - 21.5
-     - 9.44
-     - 0.089
-     - 0.084
+     - 9.94
+     - 68.6°
+     - 16.7
+     - 17.72
+     - 0.154
+     - 0.125
    * - ff 130 °C
      - top
-     - 6.96
-     - 74.2°
-     - 20.2
-     - 12.15
-     - 0.103
-     - 0.105
+     - 13.90
+     - 61.6°
+     - 13.8
+     - 25.64
+     - 0.209
+     - 0.169
 
-The least phase margin is 67.0° at ff −30 °C, span top, and the least gain
-margin 6.0 dB at ss −30 °C, span top. The crossover runs
-from 4.37 MHz (tt 130 °C, bottom) to 46.80 MHz (ss −30 °C, top), and at that
-fastest case it lies at 0.439 of the split G1 pole (106.5 MHz) and 0.447 of
-N1's drain pole (104.7 MHz, a lag of 24.1°). The greatest share of N1's drain
-pole, 0.461, is at ff −30 °C, span top. The least closed-loop bandwidth is
-6.16 MHz at tt 130 °C, span bottom, and no case peaks by more than 0.01 dB.
-Iout at the span top runs from 80.6 µA (ss 130 °C) to 112.4 µA (ff −30 °C),
-as in the operating-point study, because none of the changes moves the DC
-point.
+The least phase margin is 59.9° at tt, span top, and the least gain margin
+10.9 dB at ff −30 °C, span top. The crossover runs from 4.64 MHz (ss 130 °C,
+bottom) to 32.83 MHz (ff −30 °C, top), and at that fastest case it lies at
+0.306 of the split G1 pole (107.4 MHz) and 0.499 of N1's drain pole
+(65.8 MHz), the greatest share of either pole over the 21 cases. The least
+closed-loop bandwidth is 6.74 MHz at ss 130 °C, span bottom, and no case
+peaks by more than 0.06 dB (ff 130 °C, top). Iout at the span top runs from
+80.8 µA (ss 130 °C) to 112.2 µA (ff −30 °C), as in the signoff run of commit
+3343797.
 
 Margins under mismatch
 ----------------------
 
-The two fastest cases were run with 30 mismatch samples (the kit's mismatch
-sections, seeds 1 to 30), the decks of the operating-point study's margin
-step, once on the commit that adds this document.
+The whole converter was run with 30 mismatch samples (the kit's mismatch
+sections, seeds 1 to 30) at the two −30 °C span tops by ``make study``
+(Operating-point study, Mismatch) and at every span top and bottom by the
+span study's robustness run (Operating-point study, Input span).
 
 .. list-table::
    :header-rows: 1
@@ -407,143 +411,77 @@ step, once on the commit that adds this document.
    * - Case
      - Least margin
      - Mean − 3σ
-     - Least gain margin (dB)
      - Crossover (MHz)
-     - Greatest fc / G1 pole
-     - Greatest fc / D1 pole
    * - ss −30 °C, top
-     - 56.2°
-     - 60.7°
-     - 3.6
-     - 35.3 to 83.6
-     - 0.793
-     - 0.658
+     - 81.4°
+     - 80.1°
+     - 15.6 to 23.8
    * - ff −30 °C, top
-     - 64.7°
-     - 63.2°
-     - 6.9
-     - 36.9 to 52.8
-     - 0.480
-     - 0.528
+     - 56.5°
+     - 55.8°
+     - 29.1 to 39.4
 
-Every one of these samples keeps 55°, and ff −30 °C, span top keeps 63.2°
-at mean − 3σ. At ss −30 °C, span top the crossover moves by more than a
-factor of two, passes half of both poles in some samples, and the gain
-margin falls to 3.6 dB. A second review ran 330 samples there (seeds 1000
-to 1329), and the loop bench gave the same figures for its two worst: seed
-1176 has 51.8° at an 89.3 MHz crossover and 3.3 dB of gain margin, under
-the 55° of the plan, and seed 1068 has 60.3° and 3.8 dB. In both, VBIAS is
-about 20 mV low and the nulling device's threshold high, so its resistance
-is 11.9 kΩ instead of 10.0 kΩ. There the loop gain above the
-nulling zero, gm1·Rz·gm5/(gm3 + gm5)·gm4/gN1, is about 2, and it is 1.5 at
-ff −30 °C, so the loop gain stays near 0 dB over a wide band and a small
-change of gain moves the crossover far along it. The half-pole rule is held
-on the nominal cases, and the spread is listed as
-``project:weakness:loop_mismatch``, with seed 1176 as a listed miss, and the
-gain margin, which no limit of the plan holds, as
-``project:weakness:gain_margin``. The reviewer's decks with a kit poly
-resistor (res_high_po, 0.69/15, 7.6 kΩ at tt) in place of the nulling device
-and an 18.6 µm Miller plate kept 64.0° and 9.5 dB over the 21 cases and
-78.6° and 8.6 dB over the 330 samples. The library has no resistor
-primitive, so that change was not made here. A gm1 that holds over
-temperature, or a smaller Rz with a larger Miller capacitor, are the other
-levers, and the span study sizes the first stage and the compensation
-again.
+Every sample keeps 55°. At tt, span top the least of the robustness run's
+samples keeps 57.3° with 13.4 dB of gain margin, and the least closed-loop
+bandwidth of its samples is 6.22 MHz at ss 130 °C, span bottom. The
+half-pole rule is held on the nominal cases only, and N1's drain pole share
+at ff −30 °C, span top is 0.499 with nothing to spare, so the spread is
+listed as ``project:weakness:loop_mismatch``. The gain margin, which no limit
+of the plan holds, is listed as ``project:weakness:gain_margin``.
 
 Diffusion and the second library
 --------------------------------
 
-Two checks of the plan were run once with the loop bench on the commit that
-adds this document, not kept in the project: 0.5 µm of drain and source
-diffusion on every finger (the ``diffusion`` option), and the kit's
-libs.tech/ngspice library in place of libs.tech/combined at ff −30 °C,
-ss −30 °C and the 130 °C span bottoms.
+Two checks of the plan were run on the chosen point with the span study's
+benches: 0.5 µm of drain and source diffusion on every finger (the
+``diffusion`` option, in the robustness run), and the kit's libs.tech/ngspice
+library in place of libs.tech/combined at the seven corners (Operating-point
+study, Input span and The kit's other library).
 
 .. list-table::
    :header-rows: 1
 
    * - Check
-     - Least margin
-     - Least bandwidth (MHz)
-     - Fastest crossover (MHz)
-     - fc / G1 pole, fc / D1 pole there
+     - Margin, tt, top
+     - Margin, ff −30 °C, top
+     - Bandwidth, ss 130 °C, bottom (MHz)
    * - schematic (``make loop``)
-     - 67.0° (ff −30 °C, top)
-     - 6.16
-     - 46.8 (ss −30 °C, top)
-     - 0.439, 0.447
+     - 59.9°
+     - 61.1°
+     - 6.74
    * - 0.5 µm of diffusion
-     - 60.8° (ff −30 °C, top)
-     - 6.21
-     - 41.8 (ss −30 °C, top)
-     - 0.393, 0.602
+     - 55.4°
+     - 53.7°
+     - 6.82
    * - second library
-     - 54.8° (ff −30 °C, top)
-     - 6.13
-     - 64.4 (ff −30 °C, top)
-     - 0.604, 0.627
+     - 57.1°
+     - 52.9°
+     - 5.72
 
-With diffusion the margin holds, and D1 lags by 31° at the crossover, so the
-half-pole rule on D1 is not met there. With the second library the margin
-at ff −30 °C, span top falls to 54.8°, against 59.0° for the study's point in
-the reviewer's deck, because that library gives the 0.6 µm fingers 9 % more
-gm1 at that case than one 2/1 finger. The miss is listed as
-``project:weakness:second_library``, and the margins after extraction wait
-for the converter's layout (``project:review:V3``).
+With diffusion the margin at ff −30 °C, span top falls to 53.7°, under the
+55° budget. The drawn cells give a finger less diffusion than that, so the
+converter's extracted layout decides this case (``project:review:B1``). With
+the second library the margin there falls to 52.9°, the crossover reaches
+0.647 of N1's drain pole, past the half-pole rule, and the least bandwidth is
+5.72 MHz, under the 6 MHz budget and above the 5 MHz row. These misses are
+listed as ``project:weakness:second_library``, and the margins after
+extraction wait for the converter's layout (``project:review:V3``).
 
 Against the study's loop model
 ------------------------------
 
-The operating-point study ran the same loop bench on a converter assembled
-in the deck from its parts, with P1/P2 as one 2/1 finger each, N5 as one
-20/1 finger and a 3/1 nulling device. The steps below take that point to the
-drawn one at the two comparison cases, each line with one more change. They
-were run once with the study's record switch (``study.changed``), not kept
-in the project. The first line reproduces the study's figures.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Step
-     - ff −30 °C, top: fc (MHz), margin
-     - ss 130 °C, bottom: fc (MHz), margin
-     - D1 lag at ff −30 °C, top
-   * - study point
-     - 39.50, 66.1°
-     - 4.46, 80.3°
-     - 24.4°
-   * - pair as 4 × 0.6/1, ABBA over BAAB
-     - 41.26, 64.7°
-     - 4.50, 80.2°
-     - 25.3°
-   * - N5 as 2 × 10/1
-     - 41.09, 64.4°
-     - 4.48, 80.0°
-     - 25.2°
-   * - nulling device 2.8/1 (the design)
-     - 42.78, 67.0°
-     - 4.48, 80.5°
-     - 25.2°
-
-At ss 130 °C, span bottom the drawn converter and the study agree within
-0.5 %, because there gN1 is large, D1 hardly lags and the crossover follows
-gm1/Cc. At ff −30 °C, span top the crossover rises by 8 %: the wider pair
-adds 4 % of gm1, and the larger nulling resistance holds the loop gain up
-above the zero. The larger resistance also moves the zero down, which gives
-back more margin than the pair took.
-
 The plan's loop model with an ideal first stage (shared/studies/loop_model.py)
-was run at both cases with this bench's gm1, nulling resistance, Miller
-capacitance and VBIAS. At ss 130 °C, span bottom it gave 4.44 MHz and 81.5°,
-against 4.48 MHz and 80.5°, and tests/test_loop_bench.py keeps that run as a
-fixture. At ff −30 °C, span top it gave 48.12 MHz and 53.4°, against
-42.78 MHz and 67.0°. The model loads D1 with a fixed 14.7 fF and G1 with
-55 fF of wiring, and puts its first-stage pole at 1.5 MΩ and 50 fF. With
-``--cv1 1e-18`` it gave 59.23 MHz and 66.2°. The two runs bracket the bench:
-with the model's D1 load the crossover comes within 12 % but the margin is
-13.6° lower, because of the extra load on G1, and without it the margin
-agrees within 1° but the crossover is 38 % higher, because the bench's D1
-lags by 25° at its crossover through the load that VBIAS puts on it.
+was run at two cases with this bench's gm1, nulling resistance, Miller
+capacitance and VBIAS, at commit 3343797. At ss 130 °C, span bottom it gave
+4.58 MHz and 80.4°, against 4.64 MHz and 79.4° from the bench, and
+tests/test_loop_bench.py keeps that run as a fixture. At ff −30 °C, span top
+it gave 34.28 MHz and 49.9°, against 32.83 MHz and 61.1°. The model loads D1
+with a fixed 14.7 fF and G1 with 55 fF of wiring, and puts its first-stage
+pole at 1.5 MΩ and 50 fF. With ``--cv1 1e-18``, which takes the load off D1,
+it gave 42.83 MHz and 66.2°. The two runs bracket the bench's margin. With
+the model's D1 load the crossover comes within 5 % but the margin is 11.2°
+lower, and without it the margin is 5.1° higher but the crossover 30 %
+higher.
 
 Start-up
 --------
@@ -566,44 +504,45 @@ within 1 mV.
      - Settled (µs)
    * - ss −30 °C
      - bottom
-     - 97.15
-     - +0.0000 %
-     - 9.32
+     - 89.82
+     - −0.0000 %
+     - 10.01
    * - ss −30 °C
      - middle
-     - 100.84
-     - +0.0001 %
-     - 9.34
+     - 95.95
+     - −0.0000 %
+     - 9.43
    * - ss −30 °C
      - top
-     - 104.84
-     - +0.0000 %
-     - 9.36
+     - 103.33
+     - −0.0001 %
+     - 9.44
    * - ff 130 °C
      - bottom
-     - 88.25
-     - +0.0000 %
-     - 10.01
+     - 82.54
+     - −0.0000 %
+     - 9.19
    * - ff 130 °C
      - middle
-     - 94.64
-     - +0.0000 %
-     - 9.17
+     - 92.81
+     - −0.0002 %
+     - 9.25
    * - ff 130 °C
      - top
-     - 100.81
-     - −0.0000 %
-     - 9.21
+     - 102.48
+     - +0.0000 %
+     - 9.29
 
-The converter reached its operating point in every case, with VBIAS, D1 and
-G1 within 1 µV of it. Iout follows the supply as it rises and enters the 1 %
-band before or at the end of the ramp.
+The converter reached its operating point in every case. The largest node
+error at the end is 0.004 mV (D1 at ff 130 °C, middle). Iout follows the
+supply as it rises and enters the 1 % band between 9.19 µs and 10.01 µs,
+about when the ramp ends at 10 µs.
 
 Miller capacitor at its bias
 ----------------------------
 
-G1 − X, the voltage across the Miller capacitor, runs from −0.379 V
-(ss −30 °C, span top) to +0.550 V (ff 130 °C, span bottom).
+G1 − X, the voltage across the Miller capacitor, runs from −0.332 V
+(ss −30 °C, span top) to +0.611 V (ff 130 °C, span bottom).
 ``make characterisation`` takes it from the operating point of every corner
 and span point and measures the drawn 19.1 µm plate there, with the kit's
 MIM section of the corner, into views/miller.csv.
@@ -618,17 +557,17 @@ MIM section of the corner, into views/miller.csv.
      - Scaled plate, tt (pF)
    * - tt at −30, 27 and 130 °C
      - tt
-     - −0.005 to +0.199
+     - +0.038 to +0.262
      - 0.74113
      - 0.74113
    * - ss −30 °C and 130 °C
      - hh
-     - −0.379 to −0.056
+     - −0.332 to +0.005
      - 0.83453
      - 0.83395
    * - ff −30 °C and 130 °C
      - ll
-     - +0.371 to +0.550
+     - +0.414 to +0.611
      - 0.65311
      - 0.65305
 

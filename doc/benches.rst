@@ -6,7 +6,7 @@ benches/, which ``make benches`` renders from blocks/vi_converter/templates/
 with the span and bias of ``blocks/vi_converter/design.py`` and ``make views``
 commits. Each deck instantiates ``vi_converter`` as ``xdut``, feeds it from
 ``{vdd}``, drives VIN from an ideal source, sinks the 10 µA of IBIAS with an
-ideal current source and holds IOUT at the middle of the span (1.15 V) with a
+ideal current source and holds IOUT at the middle of the span (1.225 V) with a
 voltage source that measures Iout. signoff supplies the models, the corner
 and the cells, and runs the deck on the converter's schematic until its
 layout exists, then on the extracted netlist.
@@ -79,7 +79,8 @@ tests/test_linearity.py and tests/test_converter_benches.py.
      - the converter at tt with a 10 kHz triangle against the DC sweep's
        largest distance from its line over the inner 90 % of the span, the
        sweep read between its 5 mV steps at the inner span's edges
-     - 0.0702 % against 0.0667 % over 1.05 V to 1.40 V, held within 10 %
+     - 0.0702 % against 0.0667 % over 1.05 V to 1.40 V (a run at commit
+       3343797), held within 10 %
    * - ``f3db_mhz``, ``peaking_db``
      - stand-ins with a single RC pole and with a second-order response of
        Q = 2
@@ -95,11 +96,11 @@ positions, with a span point missing and with a garbled transfer file.
 Results on the schematic
 ------------------------
 
-The figures below come from ``signoff run signoff/vi_converter.toml`` on the
-converter's schematic over the 1.05 V to 1.40 V span, with the kit's
-libs.tech/combined models and the MIM capacitor at the corner's cap setting
-(build/signoff/vi_converter/spec/), on the commit that widens the span. The
-swing-relative error is ``lin_err_swing_pct`` of the same runs.
+The figures below come from the signoff run of commit 3343797
+(``signoff run signoff/vi_converter.toml``) on the converter's schematic over
+the 1.05 V to 1.40 V span, with the kit's libs.tech/combined models and the
+MIM capacitor at the corner's cap setting (build/signoff/vi_converter/spec/).
+The swing-relative error is ``lin_err_swing_pct`` of the same runs.
 
 .. list-table::
    :header-rows: 1
@@ -231,8 +232,8 @@ The swing, Iout at the top less Iout at the bottom, runs from 13.50 µA
    * - mirror_ratio (extracted cell)
      - −1.5 % to 1.5 %
      - −0.920 % and 0.933 %
-     - mean ∓ 3σ of 30 samples, ff −30 °C
-     - 0.567 %
+     - ss −30 °C and ff −30 °C, mean ∓ 3σ of 30 samples
+     - 0.580 % and 0.567 %
 
 The stretch rows are missed: the linearity error exceeds 0.1 % at every
 corner, and the line sensitivity is 2459 nA/V to 25515 nA/V against
@@ -317,10 +318,11 @@ with exit code 2.
 
 The check prints G and Ires of the transfer bench against equation (5) as a
 comparison that gates nothing. Equation (5) takes k and Vth from a square-law
-fit, while N1 runs near saturation, where the kit's bulk-charge factor
-flattens its slope. No tolerance on G would pass every nominal corner and
-still fail a half-length N2 at every corner. The run above gave these
-figures, with VBIAS 14.8 mV inside its budget.
+fit, while N1 runs near or past saturation, where the kit's bulk-charge
+factor flattens its slope. No tolerance on G would pass every nominal corner
+and still fail a half-length N2 at every corner. ``make check-design`` on the
+signoff run of commit 3343797 gave these figures, with VBIAS 14.8 mV inside
+its budget.
 
 .. list-table::
    :header-rows: 1
@@ -333,63 +335,63 @@ figures, with VBIAS 14.8 mV inside its budget.
      - Equation (5)
      - Ratio
    * - tt
-     - 50.46
-     - 70.64
-     - 0.714
-     - 43.11
-     - 19.49
-     - 2.212
+     - 46.23
+     - 65.30
+     - 0.708
+     - 40.81
+     - 17.95
+     - 2.274
    * - tt −30 °C
-     - 41.85
-     - 65.43
-     - 0.640
-     - 56.25
-     - 33.05
-     - 1.702
+     - 41.95
+     - 60.45
+     - 0.694
+     - 48.61
+     - 30.48
+     - 1.595
    * - tt 130 °C
-     - 58.42
-     - 68.07
-     - 0.858
-     - 22.29
-     - 7.87
-     - 2.832
+     - 52.84
+     - 62.92
+     - 0.840
+     - 22.63
+     - 7.22
+     - 3.137
    * - ss −30 °C
-     - 38.34
-     - 61.49
-     - 0.623
-     - 56.81
-     - 33.54
-     - 1.694
+     - 38.29
+     - 56.72
+     - 0.675
+     - 49.27
+     - 31.02
+     - 1.588
    * - ss 130 °C
-     - 46.50
-     - 56.82
-     - 0.818
-     - 22.49
-     - 8.23
-     - 2.733
+     - 41.83
+     - 52.39
+     - 0.798
+     - 22.43
+     - 7.55
+     - 2.972
    * - ff −30 °C
-     - 45.49
-     - 69.20
-     - 0.657
-     - 55.38
-     - 32.33
-     - 1.713
+     - 45.76
+     - 64.10
+     - 0.714
+     - 47.62
+     - 29.77
+     - 1.600
    * - ff 130 °C
-     - 62.76
-     - 72.65
-     - 0.864
-     - 22.42
-     - 7.48
-     - 2.997
+     - 56.96
+     - 67.32
+     - 0.846
+     - 22.93
+     - 6.85
+     - 3.347
 
 The tests of tests/test_check_design.py break each condition just past its
 tolerance, in both orders, put VBIAS just over its budget and feed garbled
 netlists and runs. Two of them copy the repository, apply a patch from
 tests/faults/ and render the netlists in the copy. With N2 at half its length
 in both views (n2_half_length_both.patch) the check fails on N1 and N2
-(W/L 0.794 against 1.589), and with one P5 finger dropped from both views
+(W/L 0.743 against 1.486), and with one P5 finger dropped from both views
 (output_mirror_finger_both.patch) it fails on P4 and P5 (W 20 µm against
-15 µm).
+15 µm), in copies of commit 3343797.
 
 Miller capacitor and linearity
 ------------------------------
@@ -400,7 +402,8 @@ bandwidth is the measured ``f3db_mhz``, placed in front of the converter's
 DC transfer at that corner and measured with the same linearity code, gives
 the hand figure. The test
 ``test_miller_capacitor_against_the_first_order_loop`` holds the measured
-change within 0.6 to 1.6 times the model's.
+change within 0.6 to 1.6 times the model's. The figures below come from the
+test's decks, run once at commit 3343797.
 
 .. list-table::
    :header-rows: 1
@@ -410,15 +413,15 @@ change within 0.6 to 1.6 times the model's.
      - Linearity, bench (%)
      - Linearity, first-order model (%)
    * - corner's capacitance
-     - 6.40
-     - 0.167
-     - 0.126
+     - 6.74
+     - 0.409
+     - 0.276
    * - twice the area
-     - 2.94
-     - 0.288
-     - 0.280
+     - 3.08
+     - 0.540
+     - 0.458
 
-The bench's error rises by 0.121 % and the model's by 0.155 %. The model's
+The bench's error rises by 0.131 % and the model's by 0.182 %. The model's
 dynamic error lies after each turn of the triangle, where the loop catches up
-with the new slope. A pure first-order loop without the DC
-transfer gives 0.079 % and 0.267 %.
+with the new slope. The same first-order loop in front of the transfer's
+least-squares line, without its curvature, gives 0.115 % and 0.420 %.

@@ -4,9 +4,9 @@ Core and generator cells
 Two cells of the converter carry its DC operating point: the N1/N2 array,
 which turns VIN into I1 and I2, and the VBIAS generator, which sets N1's
 gate. Both are drawn by the library from the records of the chosen point
-(Operating-point study) and pass DRC, LVS and extraction in
-``signoff run signoff/vi_converter.toml`` like the output mirror. The ring
-rule holds every ring of both to its declared body net (Guard-ring rule).
+(Operating-point study) and pass DRC, LVS and extraction in the signoff run
+of commit 3343797 like the output mirror. The ring rule holds every ring of
+both to its declared body net (Guard-ring rule).
 
 .. list-table::
    :header-rows: 1
@@ -37,10 +37,8 @@ rule holds every ring of both to its declared body net (Guard-ring rule).
      - P3 to P7 and 2 dummies
 
 The sizes are the bounding boxes of the GDS files that ``make layouts``
-writes, and the areas are the ``area_um2`` figures of ``signoff run``, on the
-commit that widens the span (Operating-point study, Input span). That commit
-re-centred N1 and N2 to 1.30/3.5, moved the tail P9 out of the IBIAS mirror
-and added the two tail cells.
+writes, and the areas are the ``area_um2`` figures of the signoff run of
+commit 3343797.
 
 N1/N2 array
 -----------
@@ -136,12 +134,14 @@ the row ``DBBABABABBD`` inside an n-tap ring on VDD.
 N7 sees VBIAS less the gate voltage of N8 and its own threshold, about VBIAS
 less two thresholds. VBIAS rises with temperature, because the generator's
 diode needs more overdrive as its mobility falls, while the thresholds fall,
-so the tail rises from 0.47 µA at ss −30 °C to 3.75 µA at ff 130 °C. gm1 of
-the pair then rises with temperature instead of falling, which is what lets
-the span widen (Operating-point study, Input span). N7's source sits on N8's
-gate, about 1 V above the p-tap ring, so N7 runs with that much source-body
-bias. It has no state but its operating point, because nothing feeds back
-into VBIAS.
+so the tail at the span top rises from 0.47 µA at ss −30 °C through 1.56 µA
+at tt to 3.75 µA at ff 130 °C (the loop bench at commit 3343797). gm1 of the
+pair then rises with temperature instead of falling, which is what lets the
+span widen (Operating-point study, Input span). N7's source sits on N8's
+gate, 0.99 V (ff −30 °C) to 1.18 V (tt 130 °C) above the p-tap ring at
+mid-span (operating points of the loop bench at commit 3343797), so N7 runs
+with that much source-body bias. It has no state but its operating point,
+because nothing feeds back into VBIAS.
 
 .. list-table::
    :header-rows: 1
@@ -165,14 +165,16 @@ Area
 ----
 
 The core, the generator, the output mirror and the two tail cells take
-1771 µm² together. P8 and P10 take about 340 µm² of the generator, and N6
-184 µm², of which its two 20 µm dummies are about two thirds. Stacking the
-63 µm diode under the 81 µm mirror leaves about 150 µm² empty beside the
-diode, where the converter's floorplan can place N5 or the nulling device.
+1771 µm² together in the signoff run of commit 3343797. Of the generator,
+the mirror of P8 and P10 takes 375.5 µm² and N6 183.9 µm², of which its two
+20 µm dummies are about two thirds (the layouts of ``bias_mirror()`` and
+``vbias_diode()`` at that commit). Stacking the 63 µm diode under the 81 µm
+mirror leaves about 150 µm² empty beside the diode, where the converter's
+floorplan can place N5 or the nulling device.
 
 The amplifier's MOS cells (Amplifier and loop) add 239 µm²: the input pair
 85.6 µm², the N3/N4 mirror 26.5 µm², N5 90.4 µm² and the nulling device
-36.9 µm². The nine MOS cells then take 2011 µm², and with 15 % for wiring
+36.9 µm². The nine MOS cells then take 2010 µm², and with 15 % for wiring
 about 2310 µm², under the 2400 µm² target. The Miller capacitor (388.4 µm²)
 uses metal 3 and metal 4 alone and is to lie over the output mirror, so it
 adds no area once placed there.

@@ -38,21 +38,22 @@ The extraction is in ``bayline.measure`` (``square_law_fit``,
 ``drain_conductance``). k and Vth come from the saturation sweep, because
 equation (5) takes its square law from N2, which works saturated with its
 gate in the input span. The NMOS window is therefore the span, 1.05 V to
-1.25 V. The PMOS window is 1.8 V to 2.4 V, around the gate of P4.
+1.40 V. The PMOS window is 1.8 V to 2.4 V, around the gate of P4.
 
 VBIAS is set by the generator, an NMOS diode (N6, 0.9/20) fed by P10 of the
 IBIAS mirror. ``make characterisation`` first simulates the generator with
 its mirror at every corner and writes VBIAS and the feed current to
-build/views/vbias.csv. It then characterises the core unit (1.39/3.5 NMOS,
+build/views/vbias.csv. It then characterises the core unit (1.30/3.5 NMOS,
 two fingers each for N1 and N2) and the mirror unit (5/5.5 PMOS) at every
 corner and writes build/views/devices.csv. ``make views`` copies both tables
 into views/, where ``design.vbias()`` and ``design.transfer()`` read them and
 signoff's rebuilt check holds them equal to a fresh build. The NMOS vdsat and
 gds are taken at N1's bias, with the corner's VBIAS from views/vbias.csv on
-the gate and the drain at the 1.25 V span top. The PMOS figures are taken at
+the gate and the drain at the 1.40 V span top. The PMOS figures are taken at
 \|Vgs\| = 2.1 V with the drain at the span top.
 
-The table below is views/devices.csv as built by ``make views``.
+The table below is views/devices.csv as committed by ``make views`` at
+commit 3343797.
 
 .. list-table::
    :header-rows: 1
@@ -64,52 +65,53 @@ The table below is views/devices.csv as built by ``make views``.
      - PMOS k (µA/V²)
      - PMOS Vth (V)
    * - tt
-     - 82.07
-     - 0.773
+     - 80.99
+     - 0.772
      - 1.270
      - 25.02
      - 0.904
    * - tt −30 °C
-     - 114.57
+     - 113.06
      - 0.852
-     - 1.048
+     - 1.047
      - 33.00
      - 1.024
    * - tt 130 °C
-     - 50.43
-     - 0.627
-     - 1.647
+     - 49.73
+     - 0.625
+     - 1.646
      - 16.95
      - 0.684
    * - ss −30 °C
-     - 109.48
-     - 0.878
-     - 1.057
+     - 108.13
+     - 0.879
+     - 1.056
      - 32.60
      - 1.070
    * - ss 130 °C
-     - 48.43
-     - 0.654
-     - 1.508
+     - 47.67
+     - 0.653
+     - 1.506
      - 16.77
      - 0.731
    * - ff −30 °C
-     - 119.36
-     - 0.826
-     - 1.038
+     - 117.84
+     - 0.825
+     - 1.037
      - 33.41
      - 0.978
    * - ff 130 °C
-     - 52.42
-     - 0.600
+     - 51.78
+     - 0.597
      - 1.658
      - 17.13
      - 0.637
 
 Note that the PMOS Vth from the fit lies 0.12 V to 0.21 V below its
 constant-current threshold, because its window is far above threshold. At
-the generator's VBIAS, N1's vdsat lies 0.19 V to 0.21 V under the 1.25 V
-span top at the three −30 °C corners and above it at the other four.
+the generator's VBIAS, N1's vdsat lies 0.34 V to 0.36 V under the 1.40 V
+span top at the three −30 °C corners and 0.13 V under it at tt, and above it
+at the three 130 °C corners.
 
 tests/test_device_characterisation.py holds the constant-current threshold
 at W/L = 5/4 to the plan's table within 2 mV at five corners, the model's
@@ -124,7 +126,8 @@ G = k(W/L)(VBIAS − 2Vth) with k and Vth from views/devices.csv and the
 generator's VBIAS from views/vbias.csv. ``make core`` compares them with a
 core bench in which N1's drain is forced to VIN by an ideal controlled source
 and VBIAS is held at the same value, and prints the DC linearity error of the
-simulated core over the span. The table below is from ``make core``.
+simulated core over the span. The table below is from ``make core`` at
+commit 3343797.
 
 .. list-table::
    :header-rows: 1
@@ -135,69 +138,69 @@ simulated core over the span. The table below is from ``make core``.
      - G simulated (µS)
      - Ires eq. (5) (µA)
      - Ires simulated (µA)
-     - Iout at 1.25 V eq. (5) / simulated (µA)
+     - Iout at 1.40 V eq. (5) / simulated (µA)
      - DC error (%)
    * - tt
      - 2.63
-     - 70.64
-     - 49.71
-     - 19.49
-     - 43.93
-     - 107.8 / 106.0
-     - 0.064
+     - 65.30
+     - 45.59
+     - 17.95
+     - 41.57
+     - 109.4 / 105.4
+     - 0.106
    * - tt −30 °C
      - 2.42
-     - 65.43
-     - 41.07
-     - 33.05
-     - 57.11
-     - 114.8 / 108.6
-     - 0.115
+     - 60.45
+     - 41.29
+     - 30.48
+     - 49.39
+     - 115.1 / 107.7
+     - 0.472
    * - tt 130 °C
      - 2.95
-     - 68.07
-     - 57.72
-     - 7.87
-     - 23.04
-     - 93.0 / 95.1
-     - 0.082
+     - 62.92
+     - 52.24
+     - 7.22
+     - 23.28
+     - 95.3 / 96.2
+     - 0.252
    * - ss −30 °C
      - 2.46
-     - 61.49
-     - 37.63
-     - 33.54
-     - 57.62
-     - 110.4 / 104.8
-     - 0.111
+     - 56.72
+     - 37.72
+     - 31.02
+     - 49.98
+     - 110.4 / 103.3
+     - 0.463
    * - ss 130 °C
      - 2.79
-     - 56.82
-     - 45.91
-     - 8.23
-     - 23.15
-     - 79.2 / 80.5
-     - 0.087
+     - 52.39
+     - 41.30
+     - 7.55
+     - 23.07
+     - 80.9 / 80.7
+     - 0.254
    * - ff −30 °C
      - 2.38
-     - 69.20
-     - 44.57
-     - 32.33
-     - 56.35
-     - 118.8 / 112.2
-     - 0.122
+     - 64.10
+     - 44.95
+     - 29.77
+     - 48.53
+     - 119.5 / 112.0
+     - 0.484
    * - ff 130 °C
      - 2.94
-     - 72.65
-     - 62.01
-     - 7.48
-     - 23.20
-     - 98.3 / 100.6
-     - 0.081
+     - 67.32
+     - 56.33
+     - 6.85
+     - 23.56
+     - 101.1 / 102.2
+     - 0.251
 
-Equation (5) gives Iout at the span top within 6 % at every corner, but the
-simulated slope is only 0.61 to 0.85 of the predicted G, and the simulated
-intercept is 1.7 to 3.1 times the predicted Ires. The slope gap is widest at
-−30 °C. N1 runs close to saturation, where the kit's bulk-charge factor of
+Equation (5) gives Iout at the span top within 7 % at every corner, but the
+simulated slope is only 0.67 to 0.84 of the predicted G, and the simulated
+intercept is 1.6 to 3.4 times the predicted Ires. The slope gap is widest at
+−30 °C. N1 runs near or past saturation, where the kit's bulk-charge factor of
 about 1.2 flattens its triode current, so the square terms of N1 and N2 no
 longer cancel as the paper assumes. The saturation fit was kept because no
 other extraction closed the gap. In a one-off comparison at the starting
@@ -207,9 +210,9 @@ simulated to predicted G by about 0.01, and a linear-region extrapolation
 widened the gap. The gap is listed as ``project:weakness:equation5``,
 because a design check that holds G to equation (5) alone cannot resolve
 the change in G that a half-length N2 makes. tests/test_design.py holds the
-tt ratios of simulated to predicted G, Ires and top Iout (0.704, 2.254 and
-0.983) within 5 %, and checks the arithmetic of equation (5) against a hand
-calculation.
+tt ratios of simulated to predicted G, Ires and top Iout within 5 % of 0.704,
+2.254 and 0.983, and checks the arithmetic of equation (5) against a hand
+calculation. The run above gave 0.698, 2.316 and 0.964.
 
 Loop bench
 ----------
@@ -218,7 +221,7 @@ blocks/vi_converter/templates/study/loop.sp places the converter's schematic,
 rendered by ``blocks/vi_converter/converter.py`` from the records in
 design.py (Amplifier and loop), and ``blocks/vi_converter/loop.py`` renders
 and runs it. The supply is the corner's VDD, IBIAS is an ideal 10 µA source,
-and IOUT is held at the middle of the span.
+and IOUT is held at the middle of the span (1.225 V).
 
 The schematic benches use the kit's typical MIM model. At corners whose
 limits set cap = "low" (ff) or "high" (ss), the converter is rendered with
@@ -285,11 +288,11 @@ tests/test_loop_bench.py runs ss 130 °C at the span bottom and holds the
 crossover within 15 % of the formula under Amplifier in the architecture
 (from the bench's own gm1, gm3, gm4, gm5, gN1 and capacitance) and of the
 plan's ideal-first-stage loop model run with the same gm1, nulling
-resistance and capacitance (saved in tests/fixtures/). There the bench
-crossed at 4.48 MHz, against 4.74 MHz from the formula and 4.44 MHz from the
-model. The same test holds the supply current within 3 % of the sum of the
-branches
-(2·Iout + I1/4 + IBIAS with the tail and the generator's feed), checks the
-G1 pole estimate with P3 alone on G1 against the pole of G1's impedance in an
-AC run at ss 130 °C (6.95 MHz against 7.02 MHz), and measures N1's drain
-lag at ss −30 °C, span top again with G1 held by a voltage source.
+resistance and capacitance (saved in tests/fixtures/). Run once at commit
+3343797, the bench crossed there at 4.64 MHz, against 4.91 MHz from the
+formula and 4.58 MHz from the model. The same test holds the supply current
+within 3 % of the sum of the branches (2·Iout + I1/4, IBIAS with the
+generator's feed, and the tail with P11's share), checks the G1 pole estimate
+with P3 alone on G1 against the pole of G1's impedance in an AC run at
+ss 130 °C (6.74 MHz against 6.80 MHz), and measures N1's drain lag at
+ss −30 °C, span top again with G1 held by a voltage source.

@@ -147,12 +147,12 @@ at a quarter of P4.
 VBIAS generator
 ---------------
 
-Five generators were tried at schematic level, each at the seven corners.
-Each VBIAS was then applied to the core with N1's drain forced ideally to VIN
-(the core bench of the characterisation document) to give Iout at the span
-top. The spread is the greatest Iout at the top over the least, and the
-headroom is VDD − 0.2 V − VBIAS at ss 130 °C on 3.0 V, which must not be
-negative.
+Five generators were tried at schematic level, each at the seven corners. Each
+VBIAS was then applied to the core with N1's drain forced ideally to VIN (the
+core bench of the characterisation document) to give Iout at the first
+choice's 1.25 V span top. The spread is the greatest Iout at the top over the
+least, and the headroom is VDD − 0.2 V − VBIAS at ss 130 °C on 3.0 V, which
+must not be negative.
 
 .. list-table::
    :header-rows: 1
@@ -267,11 +267,11 @@ corner.
 Compensation and supply
 -----------------------
 
-Each line below is the chosen point with one change, run at the seven
-corners and the bottom, middle and top of the span. The margin is the least
-phase margin, the bandwidth the least −3 dB frequency of Iout/VIN at the span
-bottom, and the supply current the greatest at the span top at the corner's
-own VDD.
+Each line below is the first choice with one change, run at the seven corners
+and the bottom, middle and top of its 1.05 V to 1.25 V span. The margin is the
+least phase margin, the bandwidth the least −3 dB frequency of Iout/VIN at the
+span bottom, and the supply current the greatest at the span top at the
+corner's own VDD.
 
 .. list-table::
    :header-rows: 1
@@ -281,7 +281,7 @@ own VDD.
      - Least bandwidth (MHz)
      - Iout top (µA)
      - Supply (µA)
-   * - none (chosen)
+   * - none (first choice)
      - 66.1° (ff −30 °C, top)
      - 6.04 (tt 130 °C)
      - 80.6 to 112.4
@@ -337,20 +337,21 @@ own VDD.
      - 80.6 to 112.4
      - 268.5
 
-P3 at a quarter of P4 frees 26 µA of supply at ff −30 °C, and it also kept
-the margin. With P3 at half of P4 and the rest of the chosen point, the
-margin at ss −30 °C, span top fell to 9.4°. The nulling device's gate sits at
-VBIAS rather than VDD, because VBIAS rises with temperature and is about the
-same at ss and ff at −30 °C. The device then measured 6.3 kΩ to 9.2 kΩ at the
-−30 °C corners, where its zero sets the margin, and 3.6 kΩ to 5.0 kΩ at
-130 °C. The 2.5/1 device has the larger least margin, but in its run folders
-the crossover at ss −30 °C, span top lay at 62.9 MHz, 0.52 of the G1 pole
-estimate, because its higher resistance there holds the loop gain near 0 dB
-over a wide band. The chosen 3/1 device put that crossover at 39.0 MHz
-(0.32), and 3.5/1 lost margin at ff −30 °C. The tail and the Miller
-capacitor trade the bandwidth at 130 °C against the margin at −30 °C. A 2 µA
-tail and 0.74 pF leave both with room, and with 0.5 µm of diffusion on every
-finger the least margin fell by 5.8°.
+P3 at a quarter of P4 frees 26 µA of supply at ff −30 °C, and it also kept the
+margin. With P3 at half of P4 and the rest of the first choice, the margin at
+ss −30 °C, span top fell to 9.4°. The nulling device's gate sits at VBIAS
+rather than VDD, because VBIAS rises with temperature and is about the same at
+ss and ff at −30 °C. The 3/1 device of the first choice measured 6.3 kΩ to
+9.2 kΩ at the −30 °C corners, where its zero sets the margin, and 3.6 kΩ to
+5.0 kΩ at 130 °C. The 2.5/1 device has the larger least margin, but in its run
+folders the crossover at ss −30 °C, span top lay at 62.9 MHz, 0.52 of the G1
+pole estimate of the first choice, (gm3 + gm5)/(2π·C) with C the gate and
+drain capacitance on G1, because its higher resistance there holds the loop
+gain near 0 dB over a wide band. The 3/1 device put that crossover at 39.0 MHz
+(0.32), and 3.5/1 lost margin at ff −30 °C. The tail and the Miller capacitor
+trade the bandwidth at 130 °C against the margin at −30 °C. At the first
+choice a 2 µA tail and 0.74 pF left both with room, and with 0.5 µm of
+diffusion on every finger the least margin fell by 5.8°.
 
 Input span
 ----------
@@ -1053,9 +1054,9 @@ commit that widens the span.
      - 242.3 / 248.8
 
 The swing grew by 58 % to 77 % at every corner, and Iout at the top stayed
-centred in the window. The previous point's figures differ from those of the
-first choice below by its later amplifier sizes (P1/P2 as four 0.6/1 fingers,
-N5 as two 10/1 fingers and the 2.8/1 nulling device).
+centred in the window. The previous point differs from the first choice of
+*Compensation and supply* by its later amplifier sizes (P1/P2 as four 0.6/1
+fingers, N5 as two 10/1 fingers and the 2.8/1 nulling device).
 
 The second table gives the chosen point in full. The margin of N1 is its
 vdsat at the generator's VBIAS against the 1.40 V span top, from the device
@@ -1066,8 +1067,8 @@ and Vth, and the simulated ones from a line through Iout at the three span
 points of the closed loop. The DC error is that of the core with N1's drain
 forced ideally to VIN, over the span. The supply current is taken at the span
 top with VDD at 3.6 V at every corner. fc/G1 is the greatest crossover over
-the G1 pole estimate, (gm3 + gm5)/(2π·C), with C the gate and drain
-capacitance on G1.
+the split G1 pole of the loop bench (Device characterisation and the loop
+bench, Loop bench).
 
 .. list-table::
    :header-rows: 1
@@ -1544,10 +1545,318 @@ and 7.5 µA with the drains at 1.25 V and 1.15 V, and 68.3 µA.
 
 ``signoff run signoff/vi_converter.toml`` on the commit that widens the span
 met spec:mirror_ratio at all seven corners on the extracted cell, with 30
-samples a corner. The worst of mean ± 3σ was 0.933 % at ff −30 °C and
-−0.920 % at ss −30 °C, where it was −0.994 % at ss −30 °C at the first
-choice, and the cell measures 695 µm². At the first choice the pole of P3's diode alone, at the
-least I1 and on the extracted cell, was 6.4 MHz at ss 130 °C and 9.1 MHz at
-ff −30 °C (``signoff sim signoff/vi_converter.toml mirror_pole``), and the
-loop saw it split by N5 across the Miller capacitor at 62.6 MHz to
-127.5 MHz. The output mirror document gives the figures of every corner.
+samples a corner. The worst of mean ± 3σ was 0.933 % at ff −30 °C and −0.920 %
+at ss −30 °C, where it was −0.994 % at ss −30 °C at the first choice, and the
+cell measures 695 µm². At the first choice the pole of P3's diode alone, at
+the least I1 and on the extracted cell, was 6.4 MHz at ss 130 °C and 9.1 MHz
+at ff −30 °C (``signoff sim signoff/vi_converter.toml mirror_pole``), and the
+loop saw it split by N5 across the Miller capacitor at 62.6 MHz to 127.5 MHz.
+Output mirror, Results after extraction, gives the figures of every corner.
+
+Review cases
+------------
+
+The figures below belong to the findings of the design review table. Apart
+from review B they were measured on earlier design points, and most come
+from decks written for the review rather than from the project's benches.
+The points are named as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Design
+   * - plan
+     - the converter as the plan first sized it
+   * - starting sizes
+     - the loop bench's first sizes (The chosen point), over 1.05 V to 1.25 V
+   * - provisional
+     - the output mirror's first point, P3 at half of P4 with 42.5 µA in it
+   * - point V
+     - the study's first point, with a 1/1.3 nulling device whose gate was at
+       VDD and a 0.65 pF Miller capacitor
+   * - first choice
+     - as in *Compensation and supply*, with the core and generator cells
+       first drawn for it (N1 and N2 at 1.39/3.5, P9 in the generator)
+   * - bypass
+     - the first choice with P1/P2 as four 0.6/1 fingers, N5 as two 10/1
+       fingers, a 0.2 pF MIM capacitor from VBIAS to VSS and a 3.2/1
+       nulling device
+   * - previous
+     - the previous point of *The seven corners*
+   * - withdrawn
+     - 1.03 V to 1.33 V with the fixed 2 µA tail
+   * - chosen
+     - the chosen point
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 22 70
+
+   * - #
+     - Point and run
+     - Figures
+   * - R1
+     - plan, review
+     - With P3 a quarter of P4 at gm/ID = 3 V⁻¹ the P3 to P5 gate pole lay at
+       13 MHz to 14 MHz, so a 15 MHz crossover left at most 42°.
+   * - R2
+     - plan, review
+     - The lone diode's overdrive ratio between ss 130 °C and ff −30 °C was
+       1.58 to 1.71, where both VBIAS budgets need 1.24 to 1.43.
+   * - R3
+     - plan, review
+     - N1's vdsat was about 0.72 to 0.89 of VBIAS − Vtn.
+   * - R4
+     - plan, review
+     - The loop gain moved by 19 % to 38 % across the span.
+   * - R5
+     - plan, review
+     - A half-length N2 added 0.2 % to 0.5 % of linearity error.
+   * - R6
+     - plan, review
+     - I1 was about 90 % of Iout.
+   * - R8
+     - plan, review
+     - About 70 % of a MOS capacitor's cell lay under gate.
+   * - S1
+     - plan with 5 µm by 5.5 µm mirror fingers, review decks s1_ss_hot and
+       s1_ff_cold
+     - gm(P4)/gN1 was 2.51 at ss 130 °C (VIN 1.05 V, VBIAS 2.8 V) and 18.6
+       at ff −30 °C (VIN 1.35 V, VBIAS 2.45 V), where N1's vdsat was 1.08 V.
+       The spread of 7.4 is far above the 2.5 that one capacitor can take.
+   * - S2
+     - plan, review deck s2_ff_cold
+     - The supply row had about 2 % of margin at ff −30 °C, which about
+       2.2 µA more Iout uses up, and a VBIAS error of about 20 mV against
+       N1's threshold gives that. 30 samples of N1 against an equal diode
+       gave a 3σ shift of 1.9 µA in I1, with the kit's NMOS constant of
+       8.2 mV·µm.
+   * - M1
+     - provisional, extracted output mirror, review
+     - With about 32.5 µA in P3 at ss 130 °C the pole fell from 13.1 MHz to
+       11.7 MHz, which caps the crossover near 5.6 MHz.
+   * - M2
+     - provisional, review
+     - σ of P4 against P5 was 0.34 % over 30 samples at ff −30 °C. A 4.25 µm
+       by 5.8 µm finger would reach 0.30 % but leave P4 only 0.24 V above
+       vdsat at ss 130 °C.
+   * - M3
+     - provisional, extracted output mirror, review
+     - Wire resistance scaled by 1.5 at ss 130 °C moved the ratio error by
+       0.03 %.
+   * - T1
+     - plan, review's loop model, and starting sizes, ``make loop SPAN="1.05
+       1.25"``
+     - A capacitor for 8 MHz at ss 130 °C left ff −30 °C, span top near
+       57 MHz with −30° of margin. With the nulling device the loop bench
+       gave 63.7° at the least (ff −30 °C, span top) and crossovers of
+       4.48 MHz to 52.7 MHz, where the formula gave 4.65 MHz and the model
+       4.66 MHz at ss 130 °C, span bottom.
+   * - T2
+     - plan, review
+     - G1 − X ran from −0.31 V (ss −30 °C) to +0.37 V (ff −30 °C).
+   * - T3
+     - plan, review
+     - N2's gate on N1's drain cost about 9°.
+   * - T6
+     - plan, review
+     - The row left 5.4 µA against a 3σ of about 4.75 µA, so a good design
+       failed on about 15 % of seeds.
+   * - T7
+     - plan
+     - The area budget held 0.87 pF.
+   * - U1
+     - plan, review's model, starting sizes at a 1.25 V top, ``make loop``,
+       and first choice, ``make study``
+     - The ideal model let gm1 move 1.13 times, and a real pair on a fixed
+       tail moves 1.26 to 1.55 times. The loop bench then gave gm1 from
+       6.64 µS (ss 130 °C) to 9.65 µS (ff −30 °C), 63.7° (ff −30 °C, span
+       top) and 5.51 MHz (ss 130 °C, span bottom) at the least. With the
+       2 µA tail gm1 still moved from 10.0 µS to 14.2 µS.
+   * - U3
+     - plan, review
+     - A 1/1 NMOS with its gate at VDD spanned 4.66 kΩ (ff −30 °C) to
+       15.4 kΩ (ss 130 °C).
+   * - V1
+     - point V, review's decks, and first choice, ``make study``
+     - ss −30 °C, span top crossed at 71.4 MHz with 69.6° and 4.5 dB of gain
+       margin, at 0.59 of a G1 pole of about 121 MHz, and fell to 58.2° over
+       30 samples, 51.8° at mean − 3σ. After the fix the least of 30 samples
+       was 77.1° at ss −30 °C and 63.8° at ff −30 °C, span top, with 78.3°
+       and 62.4° at mean − 3σ.
+   * - V2
+     - point V, review
+     - gm4/gN1 rose to about 17 at the span top.
+   * - V3
+     - point V, review's decks
+     - ff −30 °C, span top fell from 63.6° to 58.3° with 0.5 µm of diffusion
+       on every finger, and to 54.1° with the low MIM value as well.
+   * - V4
+     - point V, review
+     - The 1/1.3 device at VDD measured 5.66 kΩ (ff −30 °C) to 17.0 kΩ
+       (ss 130 °C).
+   * - W2
+     - first choice, review's GDS case
+     - On a 92 µm by 5 µm ring with contacts only in the corners, the middle
+       of an 89 µm side lies about 10 kΩ from a contact through the tap.
+   * - W6
+     - first choice, extracted generator, ``signoff sim
+       signoff/vi_converter.toml vbias --samples 30``, review
+     - VBIAS at ss 130 °C on 3.0 V was 2.7775 V to 2.7885 V over 30 samples
+       (σ 2.42 mV).
+   * - W7
+     - first choice, extracted generator and core, review, and the schematic
+       core in a run of the project
+     - VBIAS at ss 130 °C was 2.785 V, 2.985 V and 3.065 V at 3.0 V, 3.3 V
+       and 3.6 V, and Iout at the top moved by about 35 µA/V, about 40 times
+       the stretch row. The schematic core moved by 35.0 µA/V at ss 130 °C
+       and 2.4 µA/V at ss −30 °C.
+   * - W8
+     - first choice, extracted generator, review
+     - With the pair on the extracted TAIL at VIN 1.25 V, ss −30 °C on 3.0 V,
+       TAIL sat at 2.598 V and P9 gave 1.944 µA against 2.049 µA in the
+       bench.
+   * - W9
+     - first choice, drawn cells, review
+     - The array took 97.9 µm² and the generator 781.4 µm², against 300 µm²
+       for both in the plan, which left about 1030 µm² before wiring for the
+       rest of the amplifier.
+   * - W10
+     - first choice, extracted generator, review
+     - The VBIAS wire was at most about 224 Ω to each P10 drain, the ripple
+       under the 1 MHz triangle 0.66 mV (0.037 % of I1) at ff −30 °C, and the
+       generator's current 18.06 µA at ff −30 °C on 3.6 V.
+   * - X1
+     - first choice, review's deck
+     - Equation (5) missed the nominal G by 13 % to 46 %, and a half-length
+       N2 in both views moved G by 40 % to 91 %.
+   * - X2
+     - first choice, review
+     - A 1.00 V bottom cost about 7 % to 9 % of the bandwidth at the hot
+       bottoms.
+   * - X3
+     - signoff/vi_converter.toml at the commit that adds the converter
+       benches
+     - The converter added about 150 sampled runs, and a fault on a sampled
+       row would add 210. The spec group runs 390 simulations: 210 mirror
+       samples, 97 transfer, 62 supply and 7 each of linearity, ac and line.
+   * - X5
+     - plan's floorplan, review
+     - The MIM plate would be 7.88 µm tall.
+   * - Y, no fault
+     - bypass, review's decks
+     - The DC point at the span top matched the first choice within 1 nA,
+       N5's gm lay within 1.7 % of one 20/1 finger, and the least bandwidth
+       under mismatch at tt 130 °C, span bottom was 5.46 MHz.
+   * - Y1
+     - bypass, review's decks, second library, and previous, ``make loop``
+       once with that library
+     - At ff −30 °C, span top the change gave 46.2° at a 68.5 MHz crossover,
+       against 59.0° for the first choice in the same deck, and 39.7° at the
+       least of 30 samples. The bypass alone took the first choice to 52.1°,
+       and the pair and N5 alone to 54.1°. The loop bench gave 54.8°.
+   * - Y2
+     - bypass, review's decks
+     - With diffusion the change gave 54.2° at ff −30 °C, span top, and
+       47.6° at mean − 3σ of 30 samples. The 2.8/1 device without the bypass
+       gave 60.8° and 56.2°.
+   * - Y3
+     - bypass, review's decks
+     - N1's drain impedance had −29° of phase at its 3 dB point rather than
+       −45°, and lagged at the crossover (ss −30 °C, span top) by 22.4°
+       without the bypass and 20.3° with it.
+   * - Y4
+     - bypass, review's decks
+     - At ss −30 °C, span top the crossover ran from 37.5 MHz to 77.1 MHz
+       over 30 samples, over half of N1's drain pole in 3. With the 42.7 fF
+       on X the split pole was 105.2 MHz, where the estimate gave 119.1 MHz.
+   * - Y5
+     - bypass, review's decks
+     - Four 0.6/1 fingers raised gm1 over one 2/1 finger by 9.2 % at
+       ff −30 °C, span top with the second library. 0.5 µm fingers left
+       5.68 MHz at tt 130 °C, span bottom.
+   * - Z, no fault
+     - previous, review's decks
+     - Tian's method matched the loop bench within 0.1° and 0.02 MHz, and
+       the search for a second crossover took 474 loop runs. At 130 °C the
+       nulling zero lay 271 MHz to 1.3 GHz away in the right half-plane,
+       with the crossover at 4.4 MHz to 7.0 MHz and at least 20.1 dB of gain
+       margin.
+   * - Z1
+     - previous, seeds 1000 to 1329 in the review's decks, seed 1176 again
+       with ``make loop``
+     - Seed 1176 gave 51.8° at an 89.3 MHz crossover with 3.3 dB of gain
+       margin. VBIAS was 18.5 mV low and the nulling threshold 12 mV high, so
+       at 0.21 V of overdrive the device rose from 10.0 kΩ to 11.9 kΩ and the
+       loop gain above the zero from 1.96 to 2.54. A kit poly resistor in its
+       place kept 78.6° and 8.6 dB over the 330 samples.
+   * - Z2
+     - previous, ``make loop`` and the review's decks
+     - The gain margin at ss −30 °C, span top was 6.0 dB, and seed 1068 there
+       passed on 60.3° with 3.8 dB and 6.5 dB of closed-loop peaking at
+       135 MHz.
+   * - Z3
+     - previous, ``make loop`` and the review's decks
+     - N1's drain pole share was 0.461 at ff −30 °C, span top, against 0.447
+       at the fastest case, and 0.57 to 0.60 at the −30 °C span tops with
+       diffusion. The two poles and the zero gave margins 14° to 17° above
+       the measured ones.
+   * - Z4
+     - previous, review's decks
+     - With the second library ff −30 °C, span top kept 54.7°, and the
+       fastest cold crossover was 46.8 MHz in the first library and 26.7 MHz
+       in the second. An ideal 0.6 µA tail at −30 °C gave 62.9° there.
+   * - A1
+     - withdrawn, review's decks
+     - At ff −30 °C, span top the margin of 55.25° (55.2° in the change's own
+       run) fell to 49.4° at the least of 30 samples, 12 of them under 55°,
+       and to 48.2° with diffusion. Each femtofarad on N1's drain cost about
+       0.9°.
+   * - A2
+     - withdrawn, review's decks
+     - At ss −30 °C, span top the gain margin was 4.5 dB. Over 30 samples the
+       margin fell to 30.4° (11 under 55°) with 2.2 dB of gain margin, and
+       the loop gain stayed within 2.3 dB of unity from 42 MHz to 75 MHz.
+   * - A3
+     - withdrawn, review's decks
+     - At tt 130 °C, span bottom the bandwidth of 6.05 MHz fell to 5.48 MHz
+       at the least of 30 samples, 14 of them under 6 MHz.
+   * - A4
+     - withdrawn, review's decks
+     - N2's overdrive of 0.1 V left it at gm/Id = 12.5 V⁻¹ at the ss −30 °C
+       bottom, and the tail's gm/gds fell from 185 to 65 at the top.
+   * - A5
+     - withdrawn, schematic, review's decks
+     - With P4's drain at 1.33 V and P5's at 1.18 V the mirror's systematic
+       error rose by 0.03 to 0.06 points, and \|mean\| + 3.7σ came to 1.35 %
+       and 1.36 % at the −30 °C corners.
+   * - B, no fault
+     - chosen, about 1500 of the review's decks
+     - Supply and IBIAS ramps of 1 µs and 100 µs found no second operating
+       point. The Miller capacitor's largest current under the triangle was
+       0.092 µA against a least tail of 0.370 µA over 30 samples.
+   * - B1
+     - chosen, review's decks
+     - With diffusion the least of 30 samples at ff −30 °C, span top was
+       51.9°, and the crossing ff 130 °C on 3.0 V gave 53.6°. A 1.33 V top
+       restored 56.2° at mean − 3σ with diffusion.
+   * - B2
+     - chosen, review's decks
+     - The bandwidth at ss 130 °C, span bottom was 6.26 MHz at the least of
+       30 samples and about 5.87 MHz at mean − 3.7σ.
+   * - B3
+     - chosen, review's decks
+     - The tail's σ was 9.7 % at ss −30 °C and about 3 % at 130 °C, and it
+       moved the margin by about 0.2° and the cold bandwidth by about
+       0.2 MHz.
+   * - B4
+     - chosen, review's decks
+     - The tail rose by 53 % from 3.0 V to 3.6 V at ss 130 °C, P10 was out of
+       saturation at tt 130 °C on 3.3 V (−16 mV), and P9's least headroom was
+       0.229 V at ss 130 °C, span top. At the supply extremes the margin
+       stayed at 59.7° or more and the bandwidth at 6.90 MHz or more, except
+       at the crossing of B1.
+   * - B, peaking
+     - chosen, review's decks
+     - The closed-loop transfer peaked by 4 dB to 8 dB.

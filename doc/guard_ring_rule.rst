@@ -148,5 +148,4 @@ The fault ``missing_guard_ring`` in signoff/vi_converter.toml applies
 tests/faults/missing_guard_ring.patch to a copy of the project, which draws
 the output mirror without its n-tap ring, rebuilds the layouts and expects
 ``make rings`` to fail with ``is not enclosed by a closed n-tap ring``. It
-passed in the ``faults`` check of ``signoff run`` on the commit that adds
-this document.
+passed in the ``faults`` check of the signoff run of commit 3343797.

@@ -19,18 +19,19 @@ build/gds/output_mirror.gds.
    * - P3
      - 1
      - 27.5
-     - I1/4 = 24.7 µA
+     - I1/4 = 23.4 µA
    * - P4, P5
      - 4 each
      - 110 each
-     - I1 = 98.6 µA
+     - I1 = 93.6 µA
    * - P6, P7
      - 2 each
      - 55 each
-     - I2 = 7.5 µA
+     - I2 = 12.0 µA
 
 The currents are those of the chosen operating point at tt, span top
-(Operating-point study). The row is ``DEFAABBCBBAAFED``. P4 and P5 share one
+(``OPERATING_POINT`` in design.py, from the loop bench at 1.05 V to 1.40 V,
+Operating-point study, Output mirror at the chosen point). The row is ``DEFAABBCBBAAFED``. P4 and P5 share one
 centroid at the middle of the row, and so do P6 and P7. P3's lone finger
 sits in the middle, 0.275 µm off that centroid because its drain lies on one
 side, which moves only N5's share of I1. Pairs of fingers of one device share
@@ -38,11 +39,11 @@ their drain, and the diffusion is broken only between the single fingers of
 P6 and P7, whose drains differ. Each end of the row has a dummy with gate,
 source and drain on VDD.
 
-The mirror bench takes I1 and I2 at tt, span top, with P4's drain at the
-1.25 V span top and IOUT at the 1.15 V middle of the span, from
-``OPERATING_POINT`` in design.py. The mirror_pole bench takes the least I1
-of the chosen point, 68.3 µA at ss 130 °C, span bottom (``LEAST_POINT``), so
-P3 sinks 17.1 µA there.
+The mirror bench (benches/mirror.sp) takes I1 and I2 at tt, span top, with
+P4's drain at the 1.40 V span top and IOUT at 1.225 V, the middle of the
+span, from ``OPERATING_POINT`` in design.py. The mirror_pole bench takes the
+least I1 of the chosen point, 63.5 µA at ss 130 °C, span bottom
+(``LEAST_POINT``), so P3 sinks 15.9 µA there.
 
 Sizing
 ------
@@ -67,19 +68,20 @@ from ``signoff sim signoff/vi_converter.toml mirror_pole`` and ``mirror`` with
 ``--schematic``, the unit finger set in design.py). P6 and P7 use two fingers
 each, because four fingers at 2.5 µA each raise their gm/ID to about 5 and
 add both mismatch and channel-length error. At the chosen point P4 and P5 run
-at gm/ID of 1.33 V⁻¹ at tt, and the nominal error there is 0.127 %, of which
-0.08 % comes from the 0.1 V drain difference between P4 and P5 (0.045 % with
-equal drains, ``Mirror.characterise`` with no mismatch).
+at gm/ID of 1.37 V⁻¹ at tt, and the nominal error on the schematic there is
+0.180 %, of which 0.13 % comes from the 0.175 V drain difference between P4
+and P5 (0.050 % with equal drains, ``Mirror.characterise`` with no mismatch,
+run once at commit 3343797).
 
 Results after extraction
 ------------------------
 
 The cell is extracted with wire resistance (``parasitics = "rc"``), because
 the copy error is a DC figure that the resistance of the VDD ring and of the
-gate bus moves. The figures below come from
-``signoff run signoff/vi_converter.toml``, 30 fixed-seed samples a corner, as
-``make test`` runs it (build/signoff/vi_converter/spec/values.csv). The 3σ
-column is half the spread between mean − 3σ and mean + 3σ.
+gate bus moves. The figures below come from the signoff run of commit 3343797, 30
+fixed-seed samples a corner, as ``make test`` runs it
+(build/signoff/vi_converter/spec/values.csv). The 3σ column is half the
+spread between mean − 3σ and mean + 3σ.
 
 .. list-table::
    :header-rows: 1
@@ -90,69 +92,74 @@ column is half the spread between mean − 3σ and mean + 3σ.
      - Mean ± 3σ, the larger in size (%)
      - \|mean\| + 3.7σ (%)
    * - tt
-     - −0.049
-     - 0.800
-     - −0.849
-     - 1.04
+     - 0.018
+     - 0.794
+     - 0.812
+     - 1.00
    * - tt_cold
-     - −0.076
-     - 0.914
-     - −0.990
-     - 1.20
+     - −0.009
+     - 0.907
+     - −0.917
+     - 1.13
    * - tt_hot
-     - 0.002
-     - 0.659
-     - 0.661
-     - 0.81
+     - 0.087
+     - 0.654
+     - 0.741
+     - 0.89
    * - ss_cold
-     - −0.090
-     - 0.903
-     - −0.994
-     - 1.20
+     - −0.023
+     - 0.896
+     - −0.920
+     - 1.13
    * - ss_hot
-     - 0.029
-     - 0.650
-     - 0.678
-     - 0.83
+     - 0.168
+     - 0.645
+     - 0.813
+     - 0.96
    * - ff_cold
-     - −0.056
-     - 0.925
-     - −0.981
-     - 1.20
+     - 0.015
+     - 0.918
+     - 0.933
+     - 1.15
    * - ff_hot
-     - 0.005
-     - 0.667
-     - 0.672
-     - 0.83
+     - 0.081
+     - 0.662
+     - 0.743
+     - 0.90
 
 The locked row holds mean ± 3σ within ±1.5 %, and the worst corner is
-ss −30 °C at −0.994 %, where \|mean\| + 3.7σ also stays under 1.5 %. The
-cell measures 695 µm² in signoff's area figure.
+ff −30 °C at +0.933 %, where \|mean\| + 3.7σ also stays under 1.5 % (1.15 %).
+The cell measures 695 µm² in signoff's area figure. ``make wire-rc`` after
+that run takes the row again with the wire resistance of the kit's hrhc
+and lrlc extract styles (1.328 and 0.820 times nominal). That moves the
+error by −0.065 % at ss −30 °C to +0.037 % at ff −30 °C, and the row stays
+within −0.985 % to +0.970 %.
 
 Each port label marks where the block above must connect, and the wiring
 inside the cell was drawn for it. G1 and G2 are labelled at the drain strap of
 their diode, so the diode current never runs along the bus that feeds the
 copies' gates. At the provisional point (I1 = 85 µA with P3 at half of P4),
-with G1 labelled at the end of its bus instead, 42.5 µA along
-the thin metal-2 bus shifted the gates of P4 and P5 apart and moved the
-nominal error by −0.16 %. VDD is labelled at the middle of the ring's lower
+with G1 labelled at the end of its bus instead, 42.5 µA along the thin
+metal-2 bus shifted the gates of P4 and P5 apart and moved the nominal error
+by −0.16 %. VDD is labelled at the middle of the ring's lower
 side. The resistance of the ring still lowers the nominal error at tt from
-0.167 % on the schematic to 0.092 % on the extracted cell, and shorting the
-VDD wiring in that netlist brings it back to 0.167 % (a batch ngspice run of
-the extracted netlist with the bench's bias). A wider ring metal would remove
-the rest.
+0.180 % on the schematic to 0.004 % on the extracted cell, and shorting the
+VDD wiring in that netlist brings it back to 0.181 % (batch ngspice runs of
+the mirror bench without mismatch on the extracted netlist of the signoff run
+of commit 3343797).
 
-The σ of P4 against P5 alone sits at the edge of its 0.31 % share. At the
-provisional point the kit's 12 mV·µm over four 27.5 µm² fingers, at gm/ID of
+At the provisional point the σ of P4 against P5 alone sat at the edge of its
+0.31 % share. The kit's 12 mV·µm over four 27.5 µm² fingers, at gm/ID of
 1.68 V⁻¹ and with the model's factor of 1.2, gave 0.32 % at ff −30 °C and
-0.28 % at tt. Thirty samples of
-``Mirror.characterise`` with seeds 1 to 30 gave 0.27 % and 0.23 % there. A
-30-sample σ has a standard error of about 13 %, and signoff's seeds gave the
-larger spread of the table above.
+0.28 % at tt, and thirty samples of ``Mirror.characterise`` with seeds 1 to
+30 gave 0.27 % and 0.23 % there. A 30-sample σ has a standard error of about
+13 %.
 
-The gate pole of G1 on the extracted cell, with P3 alone sinking the 17.1 µA
-of the least I1 and no other device on G1, from
-``signoff sim signoff/vi_converter.toml mirror_pole --corner C``:
+The table below gives the gate pole of G1 on the extracted cell, with P3
+alone sinking the 15.9 µA of the least I1 and no other device on G1. It comes
+from the mirror_pole bench (benches/mirror_pole.sp), run with batch ngspice
+at each corner on the extracted netlist of the signoff run of commit 3343797,
+because no row of signoff uses that bench.
 
 .. list-table::
    :header-rows: 1
@@ -166,23 +173,22 @@ of the least I1 and no other device on G1, from
      - ff_cold
      - ff_hot
    * - G1 pole (MHz)
-     - 7.85
-     - 9.03
-     - 6.48
-     - 8.93
-     - 6.42
-     - 9.13
-     - 6.54
+     - 7.61
+     - 8.75
+     - 6.28
+     - 8.65
+     - 6.23
+     - 8.85
+     - 6.34
 
 This is the pole that P3's diode alone sets, and it is lower than at the
 provisional point because P3 is now one finger carrying a quarter of I1. In
 the converter the Miller capacitor from G1 to the first-stage output makes N5
 act as a diode across G1 above the first stage's pole, so the loop sees the
-split pole (gm3 + gm5)/(2π·C) instead. The operating-point study estimates it
-at 62.6 MHz at ss 130 °C, span bottom, and 121 MHz at ss −30 °C, span top,
-where the crossover lies under 0.32 of it, and its loop bench carries the
-whole G1 node. The loop-gain bench on the converter's schematic is to hold
-the crossover to half of the split pole.
+split pole instead. ``make loop`` at commit 3343797 estimates it at 52.7 MHz
+(ss 130 °C, span bottom) to 107.4 MHz (ff −30 °C, span top), and the
+crossover lies at no more than 0.306 of it, under the half that the loop
+bench holds at the fastest case (Amplifier and loop, Loop bench).
 
 The spread at tt is compared in tests/test_output_mirror_bench.py with the
 Pelgrom estimate from the kit's 12 mV·µm and the simulated gm/ID, and must lie

@@ -196,11 +196,13 @@ sweep fails the run. Each sample has its own run folder and seed, and
 mean ∓ 3σ.
 
 tests/test_diff_pair.py runs a pair of 4 fingers of 0.5/1 µm a device at tt,
-27 °C and 3.3 V, with a 2 µA tail, the first gate at 1.15 V and the drains at
-1.0 V. Over 30 samples (seeds 1 to 30) it measured a mean offset of +1.03 mV
-and a sigma of 11.48 mV, against 12.0 mV from √2 × 12 mV·µm over the root of
-each device's 2 µm² of gate. The test holds the sigma within 0.7 to 1.7 times
-that estimate. Without mismatch the offset is under 1e-14 V.
+27 °C and 3.3 V, at the bench's default bias (a 2 µA tail, the first gate at
+1.15 V and the drains at 1.0 V), which is the test's own and not the
+converter's. Over 30 samples (seeds 1 to 30, run once at commit 3343797) it
+measured a mean offset of +1.03 mV and a sigma of 11.48 mV, against 12.0 mV
+from √2 × 12 mV·µm over the root of each device's 2 µm² of gate. The test
+holds the sigma within 0.7 to 1.7 times that estimate. Without mismatch the
+offset is under 1e-14 V.
 
 Capacitor
 ---------

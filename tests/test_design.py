@@ -11,7 +11,7 @@ CASES = Path(__file__).parent / "cases"
 # simulated core against equation (5) with the saturation fit over the span, at tt (VBIAS
 # 2.63 V from the generator). N1 runs close to saturation at the span top, and the kit's bulk-charge factor of
 # about 1.2 leaves its slope far below the square law, so the two agree only near the top.
-MEASURED_RATIO = {"g": 0.704, "ires": 2.254, "top": 0.983}
+MEASURED_RATIO = {"g": 0.698, "ires": 2.316, "top": 0.964}
 RATIO_TOLERANCE = 0.05
 
 

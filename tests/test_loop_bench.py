@@ -146,17 +146,17 @@ viout iout 0 {drains['P5']}"""
 
 
 @pytest.fixture(scope="module")
-def fastest(tmp_path_factory):
-    out = tmp_path_factory.mktemp("fastest")
+def cold_top(tmp_path_factory):
+    out = tmp_path_factory.mktemp("cold_top")
     corners = [design.corner_named("ss_cold")]
     return loop.simulate(design.SPAN, out, workers=2, corners=corners, labels=["top"])[0], corners[0]
 
 
-def test_n1_drain_lag_against_a_bench_of_its_own(fastest, tmp_path):
+def test_n1_drain_lag_against_a_bench_of_its_own(cold_top, tmp_path):
     # the loop bench grounds G1 for ac alone inside its own deck; here the operating point
     # of the closed loop is taken first and G1 is held by a source at that voltage, so that
     # the two agree only if the bench's ac ground and injection are what they claim
-    row, corner = fastest
+    row, corner = cold_top
     vin = design.span_points(design.SPAN)["top"]
     head = f"""* N1's drain impedance with G1 held
 .lib {spice.model_library()} {corner['process']}

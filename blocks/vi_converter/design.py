@@ -59,8 +59,9 @@ GENERATOR_UNIT = Device("nfet_g5v0d10v5", w=0.9, l=20.0)
 DRIVER_UNIT = Device("nfet_g5v0d10v5", w=10.0, l=1.0)
 DRIVER_FINGERS = 2
 # the nulling device's gate is at VBIAS, which rises with temperature, so its resistance
-# moves far less over the corners than with the gate at VDD. With the wider pair, 3/1 left
-# 58.3 deg at ff -30 C, span top once every finger had 0.5 um of diffusion, and 2.8/1 60.8 deg
+# moves far less over the corners than with the gate at VDD. At the first choice, with the
+# wider pair, 3/1 left 58.3 deg at ff -30 C, span top once every finger had 0.5 um of
+# diffusion, and 2.8/1 60.8 deg
 NULLING_UNIT = Device("nfet_g5v0d10v5", w=2.8, l=1.0)
 NULLING_GATE = "VBIAS"
 
