@@ -26,6 +26,11 @@ environment is made again when pyproject.toml changes, and every target puts
 Nothing is installed outside the clone. The tools below and the kit are not
 installed by `make`, and must be on PATH with PDK_ROOT set.
 
+On a clean clone of commit 658d9a7 with an empty HOME and PATH set to
+/usr/local/bin, /usr/bin and /bin, where python3 is Debian's 3.13 without
+Jinja2, the first `make` took 149 s on 8 cores, 10 s of it for `.venv`, and
+ended with `SIGNOFF OPEN vi_converter (not signed off)`.
+
 The two schematic benches of `make test` also run alone:
 
     make loop      # loop gain, poles and closed-loop bandwidth at seven corners and three span points
