@@ -15,7 +15,9 @@ one schematic, views/vi_converter.spice.
 The loop, tail, start-up and capacitor figures in this document are those of
 the chosen point, over the 1.05 V to 1.40 V span with N1 and N2 at 1.30/3.5.
 They come from ``make loop`` and ``make startup`` at commit 3343797 and from
-views/miller.csv, unless another run is named.
+views/miller.csv, unless another run is named. The loop figures are those of
+the converter's schematic, views/vi_converter.spice, and Diffusion and the
+second library says how the margin fares with the drawn cells.
 
 Cells
 -----
@@ -459,13 +461,14 @@ study, Input span and The kit's other library).
      - 5.72
 
 With diffusion the margin at ff −30 °C, span top falls to 53.7°, under the
-55° budget. The drawn cells give a finger less diffusion than that, so the
-converter's extracted layout decides this case (``project:review:B1``). With
-the second library the margin there falls to 52.9°, the crossover reaches
-0.647 of N1's drain pole, past the half-pole rule, and the least bandwidth is
-5.72 MHz, under the 6 MHz budget and above the 5 MHz row. These misses are
-listed as ``project:weakness:second_library``, and the margins after
-extraction wait for the converter's layout (``project:review:V3``).
+55° budget (``project:review:B1``). With the second library the margin
+there falls to 52.9°, the crossover reaches 0.647 of N1's drain pole, past
+the half-pole rule, and the least bandwidth is 5.72 MHz, under the 6 MHz
+budget and above the 5 MHz row. These misses are listed as
+``project:weakness:second_library``. With the cells' extracted netlists the
+margin at the span tops fails the 55° budget, because the drawn output mirror
+loads D1 and G1. The margins in this document hold on the schematic only
+(``project:review:V3``).
 
 Against the study's loop model
 ------------------------------

@@ -663,8 +663,8 @@ does not slew.
      - With 0.5 µm of diffusion on every finger ff −30 °C, span top and the
        crossing ff 130 °C on 3.0 V fall under 55°.
      - serious
-     - Not made, because the drawn cells give less diffusion and the
-       extracted layout decides.
+     - Not made. The cells' extracted netlists fail the 55° budget at the
+       span tops too, because the drawn output mirror loads D1 and G1.
      - The robustness run (Operating-point study, Input span) and
        ``project:review:B1``.
    * - B2

@@ -979,9 +979,10 @@ gain and at every span bottom for the bandwidth
 No sample falls under 55° or 6 MHz, where the fixed tail at 1.03 V to 1.33 V
 had 12 of 30 samples under 55° at ff −30 °C, span top (review A1). With
 diffusion on every finger the margin at ff −30 °C, span top falls to 53.7°,
-under the 55° budget. The drawn cells give a finger less diffusion than
-that, so the converter's extracted layout decides this case, and it stays
-open as ``project:review:B1``.
+under the 55° budget, and it stays open as ``project:review:B1``. With the
+cells' extracted netlists the margin at the span tops fails the 55° budget,
+because the drawn output mirror loads D1 and G1. The margins in this table
+hold on the schematic only.
 
 The seven corners
 -----------------
@@ -1388,8 +1389,8 @@ row, so the margin is reported and kept as
 ``project:weakness:n1_triode_margin``. The span is 0.35 V against the plan's
 0.4 V, because the crossover at ff −30 °C, span top reaches half of N1's
 drain pole at 1.40 V (Input span). The phase margin with diffusion on every
-finger is under 55° at ff −30 °C, span top, which the extracted converter is
-to settle (``project:review:B1``).
+finger is under 55° at ff −30 °C, span top, and the cells' extracted
+netlists fail the budget too (Input span, ``project:review:B1``).
 
 Half-length N2 at the chosen span
 ---------------------------------
