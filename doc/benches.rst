@@ -7,11 +7,11 @@ with the span and bias of ``blocks/vi_converter/design.py`` and ``make views``
 commits. Each deck instantiates ``vi_converter`` as ``xdut``, feeds it from
 ``{vdd}``, drives VIN from an ideal source, sinks the 10 µA of IBIAS with an
 ideal current source and holds IOUT at the middle of the span (1.225 V) with a
-voltage source that measures Iout. Every row is met with IBIAS at 10 µA. Iout
-and the supply current follow IBIAS, and a 20 % high IBIAS fails the supply
-row at ff −30 °C on 3.6 V. signoff supplies the models, the corner
-and the cells, and runs the deck on the converter's schematic until its
-layout exists, then on the extracted netlist.
+voltage source that measures Iout. Every binding row that the schematic can
+show is met with IBIAS at 10 µA. Iout and the supply current follow IBIAS,
+and a 20 % high IBIAS fails the supply row at ff −30 °C on 3.6 V. signoff
+supplies the models, the corner and the cells, and runs the deck on the
+converter's schematic until its layout exists, then on the extracted netlist.
 
 Every deck writes its sweep to its own run folder. The bench's ``post``
 command in signoff/vi_converter.toml, ``python3 -m blocks.vi_converter.figures
